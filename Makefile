@@ -1,0 +1,49 @@
+# Parix build, simulation and sign-off
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CELLS := parix_det parix_gbias parix_bias parix_refs parix_amp parix_fb parix_dac parix_cmp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+VVP := build/sar/parix_sar.vvp
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+# xschem wants a writable ~/.xschem, and runs started together share nothing else
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists sar channel check tests signoff pending clean
+
+all: netlists sar channel
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
+
+sar: $(VVP)
+
+$(VVP): rtl/parix_sar.sv
+	@mkdir -p build/sar
+	iverilog -g2012 -o $@ $<
+
+channel: netlists sar
+	signoff sim signoff/parix.toml channel --corner typical
+
+check: netlists sar tests signoff pending
+
+tests:
+	tclsh tests/run.tcl
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

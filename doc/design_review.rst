@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+specification and the plan. Each finding below was worked as a concrete case
+through the plan, and the plan was changed before the first cells were drawn.
+A second read of the plan added the case under "Later cases". The test column
+names the bench, row or run that covers each finding today; a finding whose
+test is not built yet says so.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The trim DAC was centred on the wrong code. With ret at 16 mV and vcmp
+       at 0.696 V the search landed on code 24, so code 0 cancelled only
+       -9 mV against the 10 mV trim row.
+     - Serious
+     - ret = vcmp/100 + 32 LSB (20.1 mV). ret, vcmp and the DAC unit come
+       from one flat I·R current into rppd units matched to R1, so the centre
+       tracks over corners.
+     - Row trim_range at every corner (bench trim); the cal bench from both
+       starting signs at every corner (offset_trimmed_corners).
+   * - R2
+     - The 200 MHz source and drain dividers broke the flatness goal. At fast
+       and -40 °C a 2 µm detector has about 0.76 kΩ, and with Cd = 3 pF the
+       drain carrier is 36% of the source carrier.
+     - Serious
+     - Detector W of 0.7 to 1 µm, Cd about 8 pF, ret decoupling of at least
+       10 pF.
+     - The seven responsivity rows and the flatness goals (bench channel);
+       block bench det for the channel resistance and the rectified level.
+   * - R3
+     - One self-biased reference cannot keep I·R flat for the DAC, the ladder
+       and ret. A ΔVGS/R current gives I·R proportional to T, and the DAC
+       half range falls to about 9 mV at -40 °C.
+     - Serious
+     - parix_bias has two branches: constant-gm for the amplifier, and a
+       flat I·R current for the ladder, the DAC and the references.
+     - Row bias_ir_flat of our block configuration (I·R within ±5% from
+       -40 to 125 °C at each process corner); rows trim_range and bandwidth
+       at every corner.
+   * - R4
+     - The search truncates, so the residual offset was one-sided (0 to
+       +1 LSB), and with the comparator offset it reached 0.53 mV.
+     - Serious
+     - A half-weight DAC unit switched into inn by done turns the residual
+       into ±½ LSB.
+     - Rows offset_trimmed (20 samples, both signs), offset_trimmed_corners
+       and offset_trimmed_stretch; cal cases just above and below a code edge.
+   * - R5
+     - The channel run did not fit its transient, and a uniform fine step
+       would have cost about 4.5 CPU minutes a run.
+     - Serious
+     - cal at 22 µs, 6 clocks a bit, done near 41 µs, keying from 42 µs,
+       end by 55 µs. Only the keyed windows take fine steps.
+     - CPU time of each bench and the wall time of CI, recorded in the
+       README.
+   * - R6
+     - Replica-to-detector mismatch is in no sampled row.
+     - Minor
+     - Replica of 4 to 8 detector-sized units; a responsivity record over 20
+       fixed seeds at codes 0 and 4.
+     - Not built yet: the record is a make target of the model issue.
+   * - R7
+     - The gain budget had no open-loop gain line.
+     - Minor
+     - A0 of at least 80 dB at slow added to the amplifier's budget.
+     - Bench loop prints the DC loop gain beside bandwidth and phase margin;
+       block row amp_a0.
+   * - R8
+     - ret is in series with the antenna at 200 MHz.
+     - Minor
+     - At least 10 pF on ret.
+     - The responsivity rows at fast.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - The start-up bench could pass with a dead start-up leg. Its 2 µs
+       supply ramp kicks the self-biased loops on through the mirror gate
+       capacitance, which a 1 ms ramp does not. Settling judged against the
+       run's own final value also passes a bias stuck near zero.
+     - Serious
+     - The start-up bench adds a 1 ms ramp from a discharged state, and
+       judges each bias current and vg against its operating value from an
+       operating point of the same circuit.
+     - Row startup (fast ramp) and our own row startup_slow_ramp, at every
+       corner.

@@ -1,0 +1,335 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PARIX READOUT AMPLIFIER} 0 -1400 0 0 0.5 0.5 {}
+T {Folded-cascode first stage into an NMOS common-source second stage, Miller compensated.} 0 -1340 0 0 0.2 0.2 {}
+T {The first stage folds because the pair sources sit only about 0.6 V above ground.} 0 -1310 0 0 0.2 0.2 {}
+T {A plain mirror load left no room for cascodes, and A0 stayed near 60 dB.} 0 -1280 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -1200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -1160 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -1120 0 0 {name=p3 lab=ib}
+C {ipin.sym} -300 -1080 0 0 {name=p4 lab=inp}
+C {ipin.sym} -300 -1040 0 0 {name=p5 lab=inn}
+C {opin.sym} -300 -1000 0 0 {name=p6 lab=out}
+T {BIAS} 0 -1143.0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MD
+l=4u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 -1030 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -1000 0 0 {name=l2 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 -970 0 1 {name=l3 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 -1000 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {ib diode, one 10 uA unit} -60 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -1000 0 0 {name=MBN
+l=4u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 340 -1030 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 -1000 0 0 {name=l6 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 340 -970 0 1 {name=l7 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 -1000 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {sink bias leg} 260 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -1000 0 0 {name=MBC
+l=4u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 660 -1030 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -1000 0 0 {name=l10 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 660 -970 0 1 {name=l11 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 660 -1000 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {NMOS cascode bias leg} 580 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -740 0 0 {name=MNBN
+l=8u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 340 -770 0 1 {name=l13 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 300 -740 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 -710 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -740 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {sink diode, one NMOS unit} 260 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -740 0 0 {name=MNBP
+l=8u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 980 -770 0 1 {name=l17 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 940 -740 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 -710 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 -740 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {PMOS cascode bias leg} 900 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 -740 0 0 {name=RC[12:0]
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 640 -770 0 1 {name=l21 sig_type=std_logic lab=vcn,rcn[11:0]}
+C {lab_pin.sym} 640 -710 0 1 {name=l22 sig_type=std_logic lab=rcn[11:0],xc}
+T {13 units, about 0.26 V of sink headroom} 580 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -480 0 0 {name=MNBC
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 660 -510 0 1 {name=l23 sig_type=std_logic lab=xc}
+C {lab_pin.sym} 620 -480 0 0 {name=l24 sig_type=std_logic lab=xc}
+C {lab_pin.sym} 660 -450 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 -480 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {cascode replica} 580 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -1000 0 0 {name=MPBP
+l=1u
+w=5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 980 -1030 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 -1000 0 0 {name=l28 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 980 -970 0 1 {name=l29 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 980 -1000 0 1 {name=l30 sig_type=std_logic lab=vdd}
+T {PMOS cascode replica} 900 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 -844.0 0 0 {name=RP[10:0]
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 960 -874.0 0 1 {name=l31 sig_type=std_logic lab=yp,rcp[9:0]}
+C {lab_pin.sym} 960 -814.0 0 1 {name=l32 sig_type=std_logic lab=rcp[9:0],vcp}
+T {11 units, about 0.22 V across the top mirror} 900 -794.0 0 0 0.2 0.2 {}
+T {INPUT PAIR} 1440.0 -1143.0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1000 0 0 {name=MT[15:0]
+l=4u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1620 -1030 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -1000 0 0 {name=l34 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1620 -970 0 1 {name=l35 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1620 -1000 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {tail, 16 units, 160 uA} 1540 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440.0 -740 0 0 {name=M1
+l=4u
+w=400u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1460.0 -770 0 1 {name=l37 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1420.0 -740 0 0 {name=l38 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1460.0 -710 0 1 {name=l39 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1460.0 -740 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {weak inversion for gain and noise, 10 um fingers} 1380.0 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760.0 -740 0 0 {name=M2
+l=4u
+w=400u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1780.0 -770 0 1 {name=l41 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1740.0 -740 0 0 {name=l42 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1780.0 -710 0 1 {name=l43 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 1780.0 -740 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {well at vdd lifts the tail, 1600 um2 for flicker} 1700.0 -690 0 0 0.2 0.2 {}
+T {FOLDED CASCODE} 2240 -1143.0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -1000 0 0 {name=M9
+l=4u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2260 -1030 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -1000 0 0 {name=l46 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2260 -970 0 1 {name=l47 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 2260 -1000 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {top mirror, 20 uA} 2180 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -1000 0 0 {name=M10
+l=4u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2580 -1030 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 -1000 0 0 {name=l50 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2580 -970 0 1 {name=l51 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2580 -1000 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -740 0 0 {name=M11
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2260 -770 0 1 {name=l53 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 2220 -740 0 0 {name=l54 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2260 -710 0 1 {name=l55 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2260 -740 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {PMOS cascodes} 2180 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -740 0 0 {name=M12
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2580 -770 0 1 {name=l57 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 2540 -740 0 0 {name=l58 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2580 -710 0 1 {name=l59 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 2580 -740 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -480 0 0 {name=M3C
+l=2u
+w=40u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2260 -510 0 1 {name=l61 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2220 -480 0 0 {name=l62 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2260 -450 0 1 {name=l63 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2260 -480 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {NMOS cascodes} 2180 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -480 0 0 {name=M4C
+l=2u
+w=40u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2580 -510 0 1 {name=l65 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 2540 -480 0 0 {name=l66 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2580 -450 0 1 {name=l67 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 2580 -480 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -220 0 0 {name=M3[9:0]
+l=8u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2260 -250 0 1 {name=l69 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2220 -220 0 0 {name=l70 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2260 -190 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 -220 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {sinks, 10 units, 100 uA, long for ro and flicker} 2180 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -220 0 0 {name=M4[9:0]
+l=8u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2580 -250 0 1 {name=l73 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 2540 -220 0 0 {name=l74 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2580 -190 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 -220 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {OUTPUT STAGE} 3200 -1143.0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -1000 0 0 {name=M7[19:0]
+l=4u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 3220 -1030 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3180 -1000 0 0 {name=l78 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 3220 -970 0 1 {name=l79 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3220 -1000 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {load, 20 units, 200 uA} 3140 -950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -480 0 0 {name=M6
+l=8u
+w=120u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3220 -510 0 1 {name=l81 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3180 -480 0 0 {name=l82 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 3220 -450 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 -480 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {L = 8 um, the NMOS ro is the weak link} 3140 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3520 -792.0 0 0 {name=CC
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3520 -822.0 0 1 {name=l85 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3520 -762.0 0 1 {name=l86 sig_type=std_logic lab=cz}
+T {Cc about 0.94 pF, GBW 110 MHz} 3460 -742.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3520 -532.0 0 0 {name=RZ
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 3520 -562.0 0 1 {name=l87 sig_type=std_logic lab=cz}
+C {lab_pin.sym} 3520 -502.0 0 1 {name=l88 sig_type=std_logic lab=d2}
+T {nulling resistor, one matched unit} 3460 -482.0 0 0 0.2 0.2 {}
+T {WIRE LOADS} 0 -142.0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 40 0 0 {name=CW1
+model=cparasitic
+C=15f
+spiceprefix=X}
+C {lab_pin.sym} 0 10 0 1 {name=l89 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 0 70 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 40 0 0 {name=CW2
+model=cparasitic
+C=30f
+spiceprefix=X}
+C {lab_pin.sym} 320 10 0 1 {name=l91 sig_type=std_logic lab=out}
+C {lab_pin.sym} 320 70 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 40 0 0 {name=CW3
+model=cparasitic
+C=10f
+spiceprefix=X}
+C {lab_pin.sym} 640 10 0 1 {name=l93 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 640 70 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 40 0 0 {name=CW4
+model=cparasitic
+C=10f
+spiceprefix=X}
+C {lab_pin.sym} 960 10 0 1 {name=l95 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 960 70 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 40 0 0 {name=CW5
+model=cparasitic
+C=10f
+spiceprefix=X}
+C {lab_pin.sym} 1280 10 0 1 {name=l97 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 1280 70 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 40 0 0 {name=CW6
+model=cparasitic
+C=10f
+spiceprefix=X}
+C {lab_pin.sym} 1600 10 0 1 {name=l99 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1600 70 0 1 {name=l100 sig_type=std_logic lab=vss}

@@ -1,0 +1,426 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PORTS} -440 -260 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
+C {opin.sym} -400 -120 0 0 {name=p3 lab=iamp}
+C {opin.sym} -400 -80 0 0 {name=p4 lab=igb}
+C {opin.sym} -400 -40 0 0 {name=p5 lab=idac}
+C {opin.sym} -400 0 0 0 {name=p6 lab=iref}
+T {Bipolar self-heating is off (selft=0) since the kit model stalls transients at microamp currents, where it would heat a device by 0.02 K.} 0 -370 0 0 0.2 0.2 {}
+T {Every resistor is the matched rppd unit (w 1u, l 7.5u, b 0), so I*R of the flat branch is a ratio of units.} 0 -400 0 0 0.2 0.2 {}
+
+T {FLAT I*R CORE} 0 -310 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=MPA
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 80 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 -200 0 0 {name=l2 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 80 -170 0 0 {name=l3 sig_type=std_logic lab=a}
+C {lab_pin.sym} 80 -200 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {4/2, VSD sat 0.2 V under a 0.8 V VBE at 1.14 V} 30 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 0 {name=MPB
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 360 -230 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -200 0 0 {name=l6 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 360 -170 0 0 {name=l7 sig_type=std_logic lab=b}
+C {lab_pin.sym} 360 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {matched to MPA} 310 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -200 0 0 {name=MPN
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 640 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 -200 0 0 {name=l10 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 640 -170 0 0 {name=l11 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 640 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {copy into the NMOS diode} 590 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 900 -200 0 0 {name=Q1
+model=npn13G2
+spiceprefix=X
+Nx="1 selft=0"}
+C {lab_pin.sym} 920 -230 0 0 {name=l13 sig_type=std_logic lab=a}
+C {lab_pin.sym} 880 -200 0 0 {name=l14 sig_type=std_logic lab=a}
+C {lab_pin.sym} 920 -170 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -200 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {one emitter} 870 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1180 -200 0 0 {name=Q2[7:0]
+model=npn13G2
+spiceprefix=X
+Nx="1 selft=0"}
+C {lab_pin.sym} 1200 -230 0 0 {name=l17 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1160 -200 0 0 {name=l18 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 1200 -170 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {eight emitters, ratio 8} 1150 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1460 -200 0 0 {name=RA[110:0]
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1460 -230 0 0 {name=l21 sig_type=std_logic lab=a,ra[109:0]}
+C {lab_pin.sym} 1460 -170 0 0 {name=l22 sig_type=std_logic lab=ra[109:0],vss}
+T {111 units, VBE/R share of the current} 1430 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1740 -200 0 0 {name=RB[110:0]
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1740 -230 0 0 {name=l23 sig_type=std_logic lab=b,rb[109:0]}
+C {lab_pin.sym} 1740 -170 0 0 {name=l24 sig_type=std_logic lab=rb[109:0],vss}
+T {111 units, matched to XRA} 1710 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2020 -200 0 0 {name=R1[14:0]
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2020 -230 0 0 {name=l25 sig_type=std_logic lab=b,r1[13:0]}
+C {lab_pin.sym} 2020 -170 0 0 {name=l26 sig_type=std_logic lab=r1[13:0],r1h}
+T {delta-VBE resistor, 15 units} 1990 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2300 -200 0 0 {name=R1H[1:0]
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2300 -230 0 0 {name=l27 sig_type=std_logic lab=r1h}
+C {lab_pin.sym} 2300 -170 0 0 {name=l28 sig_type=std_logic lab=e2}
+T {half unit trims the PTAT share for zero slope} 2270 -150 0 0 0.15 0.15 {}
+
+T {LOOP AMPLIFIER} 0 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 150 0 0 {name=MO1
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 80 120 0 0 {name=l29 sig_type=std_logic lab=od}
+C {lab_pin.sym} 40 150 0 0 {name=l30 sig_type=std_logic lab=b}
+C {lab_pin.sym} 80 180 0 0 {name=l31 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 80 150 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {4/2 pair for a low offset} 30 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=MO2
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 120 0 0 {name=l33 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 320 150 0 0 {name=l34 sig_type=std_logic lab=a}
+C {lab_pin.sym} 360 180 0 0 {name=l35 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 360 150 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 150 0 0 {name=MO3
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 640 120 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 150 0 0 {name=l38 sig_type=std_logic lab=od}
+C {lab_pin.sym} 640 180 0 0 {name=l39 sig_type=std_logic lab=od}
+C {lab_pin.sym} 640 150 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {density of MPA, so od sits at pg} 590 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 150 0 0 {name=MO4
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 920 120 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 150 0 0 {name=l42 sig_type=std_logic lab=od}
+C {lab_pin.sym} 920 180 0 0 {name=l43 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 920 150 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 150 0 0 {name=MOT
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1200 120 0 0 {name=l45 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1160 150 0 0 {name=l46 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1200 180 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 150 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {quarter of the diode current, so od tracks pg} 1150 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 150 0 0 {name=CP
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1460 120 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 180 0 0 {name=l50 sig_type=std_logic lab=pg}
+T {loop dominant pole} 1430 200 0 0 0.15 0.15 {}
+
+T {FLAT OUTPUTS} 0 390 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 500 0 0 {name=MND
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 80 470 0 0 {name=l51 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 40 500 0 0 {name=l52 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 80 530 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 500 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {unit 2/4, long for output resistance} 30 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 500 0 0 {name=MNGB
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 470 0 0 {name=l55 sig_type=std_logic lab=igb}
+C {lab_pin.sym} 320 500 0 0 {name=l56 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 360 530 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 500 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {igb, one unit} 310 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 500 0 0 {name=MNDAC
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 640 470 0 0 {name=l59 sig_type=std_logic lab=idac}
+C {lab_pin.sym} 600 500 0 0 {name=l60 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 640 530 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 500 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {idac, one unit} 590 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MNREF[1:0]
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=l63 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 880 500 0 0 {name=l64 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 920 530 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 500 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {iref, two units} 870 550 0 0 0.15 0.15 {}
+
+T {FLAT START-UP} 0 740 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 60 850 0 0 {name=Q3
+model=npn13G2
+spiceprefix=X
+Nx="1 selft=0"}
+C {lab_pin.sym} 80 820 0 0 {name=l67 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 40 850 0 0 {name=l68 sig_type=std_logic lab=a}
+C {lab_pin.sym} 80 880 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 850 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {copies the Q1 current} 30 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 850 0 0 {name=MPSD
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 360 820 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 850 0 0 {name=l72 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 360 880 0 0 {name=l73 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 360 850 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 850 0 0 {name=MPSM
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 640 820 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 850 0 0 {name=l76 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 640 880 0 0 {name=l77 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 640 850 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 850 0 0 {name=MNSP
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 920 820 0 0 {name=l79 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 880 850 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 880 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 850 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {weak pull-down, about 0.1 uA} 870 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 850 0 0 {name=MPSI
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1200 820 0 0 {name=l83 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1160 850 0 0 {name=l84 sig_type=std_logic lab=sy}
+C {lab_pin.sym} 1200 880 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 850 0 0 {name=l86 sig_type=std_logic lab=vdd}
+T {pulls pg down until Q1 conducts} 1150 900 0 0 0.15 0.15 {}
+
+T {CONSTANT-GM BRANCH} 0 1090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1200 0 0 {name=MPG1
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 80 1170 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 1200 0 0 {name=l88 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 80 1230 0 0 {name=l89 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 80 1200 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1200 0 0 {name=MPG2
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 360 1170 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1200 0 0 {name=l92 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 360 1230 0 0 {name=l93 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 360 1200 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1200 0 0 {name=MNG1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 640 1170 0 0 {name=l95 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 600 1200 0 0 {name=l96 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 640 1230 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1200 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {unit 2/2} 590 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MNG2[3:0]
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 0 {name=l99 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 880 1200 0 0 {name=l100 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 920 1230 0 0 {name=l101 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 920 1200 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {four units, K = 4} 870 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1180 1200 0 0 {name=RS[16:0]
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1180 1170 0 0 {name=l103 sig_type=std_logic lab=rs,rsc[15:0]}
+C {lab_pin.sym} 1180 1230 0 0 {name=l104 sig_type=std_logic lab=rsc[15:0],vss}
+T {17 units set gm = 2/R} 1150 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=MNAMP[3:0]
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 1170 0 0 {name=l105 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 1440 1200 0 0 {name=l106 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1480 1230 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 1200 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {iamp, four units} 1430 1250 0 0 0.15 0.15 {}
+
+T {CONSTANT-GM START-UP} 0 1440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1550 0 0 {name=MPSU
+l=20u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 80 1520 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 1550 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 1580 0 0 {name=l111 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 80 1550 0 0 {name=l112 sig_type=std_logic lab=vdd}
+T {weak pull-up} 30 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1550 0 0 {name=MNSS
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 360 1520 0 0 {name=l113 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 320 1550 0 0 {name=l114 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 360 1580 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 1550 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {off while ng is low} 310 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1550 0 0 {name=MNSI
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 640 1520 0 0 {name=l117 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 600 1550 0 0 {name=l118 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 640 1580 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1550 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {pulls pgm down at power-up} 590 1600 0 0 0.15 0.15 {}
+
+T {WIRE LOADS} 0 1790 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 60 1900 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 60 1870 0 0 {name=l121 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 60 1930 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {pg} 30 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 340 1900 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 340 1870 0 0 {name=l123 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 340 1930 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {nd} 310 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 1900 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 620 1870 0 0 {name=l125 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 620 1930 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {ng} 590 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1900 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 1870 0 0 {name=l127 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 900 1930 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {pgm} 870 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1180 1900 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1180 1870 0 0 {name=l129 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1180 1930 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {a} 1150 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1460 1900 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1460 1870 0 0 {name=l131 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1460 1930 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {b} 1430 1950 0 0 0.15 0.15 {}
