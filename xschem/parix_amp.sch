@@ -75,7 +75,7 @@ C {lab_pin.sym} 940 -740 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 -710 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -740 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {PMOS cascode bias leg} 900 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 -740 0 0 {name=RC[12:0]
+C {sg13g2_pr/rppd.sym} 640 -740 0 0 {name=RC[9:0]
 w=1e-6
 l=7.5e-6
 model=rppd
@@ -83,9 +83,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 640 -770 0 1 {name=l21 sig_type=std_logic lab=vcn,rcn[11:0]}
-C {lab_pin.sym} 640 -710 0 1 {name=l22 sig_type=std_logic lab=rcn[11:0],xc}
-T {13 units, about 0.26 V of sink headroom} 580 -690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 -770 0 1 {name=l21 sig_type=std_logic lab=vcn,rcn[8:0]}
+C {lab_pin.sym} 640 -710 0 1 {name=l22 sig_type=std_logic lab=rcn[8:0],xc}
+T {10 units, sinks keep about 0.21 V and the NMOS cascodes about 0.15 V} 580 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -480 0 0 {name=MNBC
 l=2u
 w=10u
@@ -265,7 +265,7 @@ C {lab_pin.sym} 3220 -970 0 1 {name=l79 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3220 -1000 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {load, 20 units, 200 uA} 3140 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -480 0 0 {name=M6
-l=8u
+l=4u
 w=120u
 ng=12
 m=1
@@ -275,7 +275,7 @@ C {lab_pin.sym} 3220 -510 0 1 {name=l81 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3180 -480 0 0 {name=l82 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 3220 -450 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 -480 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {L = 8 um, the NMOS ro is the weak link} 3140 -430 0 0 0.2 0.2 {}
+T {L = 4 um, since 8 um put 6 pF on d2 and the second pole near 16 MHz} 3140 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3520 -792.0 0 0 {name=CC
 model=cap_cmim
 w=25u
@@ -284,7 +284,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 3520 -822.0 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3520 -762.0 0 1 {name=l86 sig_type=std_logic lab=cz}
-T {Cc about 0.94 pF, GBW 110 MHz} 3460 -742.0 0 0 0.2 0.2 {}
+T {Cc about 0.94 pF, GBW near 125 MHz at gain 100} 3460 -742.0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3520 -532.0 0 0 {name=RZ
 w=1e-6
 l=7.5e-6

@@ -58,13 +58,16 @@ tran 5n 23u
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 meas tran t_done when v(done)=$&half rise=1
-meas tran b5 find v(t5) at=$&t_done
-meas tran b4 find v(t4) at=$&t_done
-meas tran b3 find v(t3) at=$&t_done
-meas tran b2 find v(t2) at=$&t_done
-meas tran b1 find v(t1) at=$&t_done
-meas tran b0 find v(t0) at=$&t_done
-let code = 32*(b5 > half) + 16*(b4 > half) + 8*(b3 > half) + 4*(b2 > half) + 2*(b1 > half) + (b0 > half)
+* The last bit changes on the same edge as done, so the code is read a
+* quarter clock later.
+let t_read = t_done + 125n
+meas tran b5 find v(t5) at=$&t_read
+meas tran b4 find v(t4) at=$&t_read
+meas tran b3 find v(t3) at=$&t_read
+meas tran b2 find v(t2) at=$&t_read
+meas tran b1 find v(t1) at=$&t_read
+meas tran b0 find v(t0) at=$&t_read
+let code = 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 let code_error = code - expected
 let done_us = t_done*1e6
 let search_us = (t_done - cal_at)*1e6
