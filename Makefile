@@ -7,6 +7,8 @@ export PDK := ihp-sg13g2
 CELLS := parix_det parix_gbias parix_bias parix_refs parix_amp parix_fb parix_dac parix_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VVP := build/sar/parix_sar.vvp
+COSIM := build/sar/parix_sar.so
+NGSPICE_SHIM := /usr/local/share/ngspice/scripts/src
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -25,11 +27,22 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
-sar: $(VVP)
+sar: $(VVP) $(COSIM)
 
 $(VVP): rtl/parix_sar.sv
 	@mkdir -p build/sar
 	iverilog -g2012 -o $@ $<
+
+# The channel runs the logic through Verilator, because the Icarus bridge of
+# ngspice can hang on a lost wake-up between its two threads. vlnggen names
+# its library after a .v source, so the library is linked here instead.
+$(COSIM): rtl/parix_sar.sv rtl/parix_sar_cosim.sv
+	rm -rf build/sar/vl && mkdir -p build/sar/vl
+	cd build/sar/vl && ngspice vlnggen -- --top-module parix_sar_cosim \
+	    ../../../rtl/parix_sar.sv ../../../rtl/parix_sar_cosim.sv > vlnggen.log 2>&1
+	@test -f build/sar/vl/_obj_dir/Vlng__ALL.a || { cat build/sar/vl/vlnggen.log; exit 1; }
+	cd build/sar/vl && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o \
+	    _obj_dir/verilated_threads.o _obj_dir/Vlng__ALL.a -pthread -o ../parix_sar.so
 
 channel: netlists sar
 	signoff sim signoff/parix.toml channel --corner typical

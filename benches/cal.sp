@@ -22,7 +22,7 @@ rantenna antenna rf {rant}
 
 .control
 set num_threads=1
-tran 5n 47u
+tran 5n 47u 0 50n
 let half = supply/2
 
 * CODE FOUND
@@ -43,10 +43,10 @@ meas tran vcmp avg v(xchannel.xafe.vcmp) from=43u to=44u
 meas tran out_step avg v(out) from=46u to=47u
 
 * OFFSETS
-* The gain comes from the 1 mV step, and the LSB from the code difference
-* between the last bit's window and the final code with its half unit.
+* The gain comes from the 1 mV step, and the LSB from the last bit's window,
+* which is half an LSB away from the final code with its half unit.
 let gain = (out_step - out_cal)/1m
-let lsb_mv = 1e3*(out_cal - out_bit0)/(gain*(1.5 - bit0))
+let lsb_mv = 1e3*(out_cal - out_bit0)/(gain*(0.5 - bit0))
 let offset_mv = 1e3*(out_cal - vcmp)/gain
 let offset_abs_mv = abs(offset_mv)
 let offset_pre_mv = offset_mv + (code + 0.5 - 32)*lsb_mv - 1e3*start

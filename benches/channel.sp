@@ -18,7 +18,11 @@ vkey key 0 pulse(0 1 {tkey+khalf} 20n 20n {khalf-20n} {2*khalf})
 bantenna antenna ret v={vpeak}*v(key)*sin(6.283185307*fcarrier*time)
 rantenna antenna rf {rant}
 
-.options num_threads=1
 .save v(out) v(done) v(key)
 .tran 5n {tkey+5*khalf}
+
+.control
+set num_threads=1
+run
+.endc
 .end

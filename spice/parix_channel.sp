@@ -53,5 +53,5 @@ aout [d_strobe d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_done] [l_strobe l_t5 l_t4 l_t3 l_
 asar [d_clk d_rst_n d_cal d_q] [d_strobe d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_done] parix_search
 .model parix_from_analog adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=80p fall_delay=80p)
 .model parix_to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=90p t_fall=70p)
-.model parix_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/parix_sar.vvp"] delay=180p
+.model parix_search d_cosim simulation="$ROOT/build/sar/parix_sar.so" delay=180p
 .ends

@@ -13,7 +13,7 @@ C {ipin.sym} -400 -340 0 0 {name=p5 lab=ov0}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=ov1}
 C {ipin.sym} -400 -260 0 0 {name=p7 lab=ov2}
 C {opin.sym} -400 -220 0 0 {name=p8 lab=vg}
-T {Every resistor is the rppd unit of the bias block, so one unit at igb is 10 mV and the ladder keeps the flat I*R of the bias.} 0 -540 0 0 0.2 0.2 {}
+T {Every ladder resistor is the rppd unit of the bias block, so one unit at igb is 10 mV and the ladder keeps the flat I*R of the bias.} 0 -540 0 0 0.2 0.2 {}
 T {MIRROR} 0 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -300 0 0 {name=MPD
 l=4u
@@ -39,17 +39,17 @@ C {lab_pin.sym} 360 -300 0 0 {name=l6 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 400 -270 0 1 {name=l7 sig_type=std_logic lab=t7}
 C {lab_pin.sym} 400 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {ladder source, matched to MPD} 340 -250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RF[99:0]
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RF[4:0]
 w=1e-6
-l=7.5e-6
+l=150e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 700 -330 0 1 {name=l9 sig_type=std_logic lab=ib,rf[98:0]}
-C {lab_pin.sym} 700 -270 0 1 {name=l10 sig_type=std_logic lab=rf[98:0],pf}
-T {100 units, 200 k} 660 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 -330 0 1 {name=l9 sig_type=std_logic lab=ib,rf[3:0]}
+C {lab_pin.sym} 700 -270 0 1 {name=l10 sig_type=std_logic lab=rf[3:0],pf}
+T {five 150 um strips, 200 k} 660 -250 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 -300 0 0 {name=CF[7:0]
 model=cap_cmim
 w=30e-6

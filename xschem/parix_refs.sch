@@ -10,7 +10,7 @@ C {iopin.sym} -400 -460 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -420 0 0 {name=p3 lab=iref}
 C {opin.sym} -400 -380 0 0 {name=p4 lab=ret}
 C {opin.sym} -400 -340 0 0 {name=p5 lab=vcmp}
-T {Every resistor is the rppd unit of R1 (w 1u, l 7.5u, b 0), so ret and vcmp track R1 and the DAC unit.} 0 -540 0 0 0.2 0.2 {}
+T {Every resistor of the string is the rppd unit of R1 (w 1u, l 7.5u, b 0), so ret and vcmp track R1 and the DAC unit.} 0 -540 0 0 0.2 0.2 {}
 T {The gate bias replica returns its 5 uA igb into ret, so the string carries 15 uA and RB sees 20 uA in the channel.} 0 -510 0 0 0.2 0.2 {}
 T {MIRROR} 0 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=MPD[1:0]
@@ -40,17 +40,17 @@ T {three units, 15 uA} 340 -150 0 0 0.15 0.15 {}
 T {GATE FILTER} 0 -900 0 0 0.3 0.3 {}
 T {The mirror gate is filtered near 45 kHz because the bias current noise would otherwise reach ret threefold over budget.} 0 -870 0 0 0.2 0.2 {}
 T {Its 3.5 us time constant still lets ret settle before calibration starts.} 0 -845 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 -750 0 0 {name=RF[159:0]
+C {sg13g2_pr/rppd.sym} 60 -750 0 0 {name=RF[7:0]
 w=1e-6
-l=7.5e-6
+l=150e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 60 -780 0 1 {name=l9 sig_type=std_logic lab=iref,rf[158:0]}
-C {lab_pin.sym} 60 -720 0 1 {name=l10 sig_type=std_logic lab=rf[158:0],pf}
-T {160 units, 320 k} 20 -700 0 0 0.15 0.15 {}
+C {lab_pin.sym} 60 -780 0 1 {name=l9 sig_type=std_logic lab=iref,rf[6:0]}
+C {lab_pin.sym} 60 -720 0 1 {name=l10 sig_type=std_logic lab=rf[6:0],pf}
+T {eight 150 um strips, 320 k} 20 -700 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 380 -750 0 0 {name=CF[7:0]
 model=cap_cmim
 w=30e-6

@@ -15,7 +15,10 @@ vss vss 0 0
 
 * CLOCK
 * Rising edges at first + k*period. The kit buffer gives the clock its real edge.
-vclk clk_src 0 pulse(0 {vdd} {first-period} 50p 50p {high} {period})
+* Its input is driven through 100 ohm with 200 ps edges like the channel's
+* controls, since an ideal 50 ps edge into the buffer stalls the timestep.
+vclk clk_gen 0 pulse(0 {vdd} {first-period} 200p 200p {high} {period})
+rclk clk_gen clk_src 100
 xclk clk clk_src vdd vss sg13g2_buf_1
 
 * INPUTS

@@ -1,9 +1,10 @@
 * SUPPLY AND CONTROLS
-* The supply ramps in 2 us. Clock edges fall at a quarter period off the
+* The supply ramps in 2 us. The bench clock starts shortly before cal, since
+* the search is idle until then. Its edges fall a quarter period off the
 * microsecond grid, so no control edge meets a clock edge.
 vsupply supply 0 pwl(0 0 2u {vdd})
 rsupply supply vdd 1
-vclock clock_source 0 pulse(0 {vdd} 2.25u 200p 200p 249.8n 500n)
+vclock clock_source 0 pulse(0 {vdd} 20.25u 200p 200p 249.8n 500n)
 rclock clock_source clk 100
 vreset reset_source 0 pwl(0 0 5u 0 5.0002u {vdd})
 rreset reset_source rst_n 100

@@ -1,0 +1,108 @@
+Parix channel start-up: bias currents and gate bias after a fast and a slow supply ramp
+
+.include ../spice/parix_channel.sp
+
+* CHANNEL WITH STATIC CONTROLS
+* Code 32 with the half unit on and the strobe low, as the search logic would hold them.
+* The buffer inputs are tied to the ramped supply, so the levels follow it like logic outputs.
+.subckt startup_channel supply
+xafe supply 0 rf ret out ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 half strobe q parix_afe
+xbt5 t5 supply supply 0 sg13g2_buf_1
+xbt4 t4 0 supply 0 sg13g2_buf_1
+xbt3 t3 0 supply 0 sg13g2_buf_1
+xbt2 t2 0 supply 0 sg13g2_buf_1
+xbt1 t1 0 supply 0 sg13g2_buf_1
+xbt0 t0 0 supply 0 sg13g2_buf_1
+xbhalf half supply supply 0 sg13g2_buf_1
+xbstrobe strobe 0 supply 0 sg13g2_buf_1
+rov2 ov2 supply 1k
+rov1 ov1 0 1k
+rov0 ov0 0 1k
+rantenna rf ret 92
+cload out 0 1p
+.ends
+
+* SUPPLIES
+* The DC values apply to the operating point only. The slow copy is left unpowered there,
+* because with both copies at full supply the fast corner's operating point fails and
+* falls back to a dead transient one. Its band is taken from the fast copy, which is identical.
+vfast fast 0 dc {vdd} pwl(0 0 2u {vdd})
+vslow slow 0 dc 0 pwl(0 0 1m {vdd})
+
+xfast fast startup_channel
+xslow slow startup_channel
+
+.save v(xfast.xafe.vg) v(xslow.xafe.vg) v(xfast.rf)
++ @n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids] @n.xslow.xafe.xamp.xmd.nsg13_lv_pmos[ids]
++ @n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids] @n.xslow.xafe.xbias.xmngb.nsg13_lv_nmos[ids]
++ @n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids] @n.xslow.xafe.xbias.xmndac.nsg13_lv_nmos[ids]
++ @n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids] @n.xslow.xafe.xbias.xmnd.nsg13_lv_nmos[ids]
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+* The amplifier current is read in its diode, since the bias block's own iamp and iref
+* devices have bus names that cannot be probed. The iref pair copies the xmnd leg.
+op
+let iamp_ua = 1e6*@n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids]
+let igb_ua = 1e6*@n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids]
+let idac_ua = 1e6*@n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]
+let iref_leg_ua = 1e6*@n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids]
+let vth = @n.xfast.xafe.xdet.xmd.nsg13_lv_nmos[vth]
+let vov_mv = 1000*(v(xfast.xafe.vg) - v(xfast.rf) - vth)
+print iamp_ua igb_ua idac_ua iref_leg_ua vth vov_mv
+
+* The design values are 10 uA for iamp, 5 uA for igb, idac and the iref leg, and
+* 200 mV of overdrive, so a dead or half-started loop shows here.
+let op_err_pct = 100*abs(iamp_ua/10 - 1)
+if 100*abs(igb_ua/5 - 1) gt op_err_pct
+  let op_err_pct = 100*abs(igb_ua/5 - 1)
+end
+if 100*abs(idac_ua/5 - 1) gt op_err_pct
+  let op_err_pct = 100*abs(idac_ua/5 - 1)
+end
+if 100*abs(iref_leg_ua/5 - 1) gt op_err_pct
+  let op_err_pct = 100*abs(iref_leg_ua/5 - 1)
+end
+if 100*abs(vov_mv/200 - 1) gt op_err_pct
+  let op_err_pct = 100*abs(vov_mv/200 - 1)
+end
+print op_err_pct
+
+let op_amp = @n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids]
+let op_gb = @n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids]
+let op_dac = @n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]
+let op_leg = @n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids]
+let op_vg = v(xfast.xafe.vg)
+set op_amp = $&op_amp
+set op_gb = $&op_gb
+set op_dac = $&op_dac
+set op_leg = $&op_leg
+set op_vg = $&op_vg
+
+* START-UP
+* Every node starts at zero. A quantity is settled once it stays within 1 % of its
+* operating point, and one still outside at the end counts to the end of the run.
+tran 0.5u 1.05m 0 0.5u uic
+let late_fast = (abs(@n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids]/$op_amp - 1) gt 0.01)
+let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids]/$op_gb - 1) gt 0.01)
+let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]/$op_dac - 1) gt 0.01)
+let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids]/$op_leg - 1) gt 0.01)
+let late_fast = late_fast + (abs(v(xfast.xafe.vg)/$op_vg - 1) gt 0.01)
+let late_slow = (abs(@n.xslow.xafe.xamp.xmd.nsg13_lv_pmos[ids]/$op_amp - 1) gt 0.01)
+let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmngb.nsg13_lv_nmos[ids]/$op_gb - 1) gt 0.01)
+let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmndac.nsg13_lv_nmos[ids]/$op_dac - 1) gt 0.01)
+let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmnd.nsg13_lv_nmos[ids]/$op_leg - 1) gt 0.01)
+let late_slow = late_slow + (abs(v(xslow.xafe.vg)/$op_vg - 1) gt 0.01)
+let settle_us = 1e6*(vecmax(time*(late_fast gt 0)) - 2u)
+let settle_slow_us = 1e6*(vecmax(time*(late_slow gt 0)) - 1m)
+if settle_us lt 0
+  let settle_us = 0
+end
+if settle_slow_us lt 0
+  let settle_slow_us = 0
+end
+print settle_us settle_slow_us
+.endc
+.end
