@@ -9,6 +9,7 @@ Parix channel responsivity: start-up, calibration, then a keyed 200 MHz carrier 
 .param vpeak={sqrt(8*rant*pavail)}
 .param fcarrier=200meg
 .param tkey=42u khalf=2.5u tavg=1u     $ keying from 42 us, off half first
+.param tfine=1.5u                      $ settling and averaging of the on window
 
 xchannel vdd 0 rf ret out ov0 ov1 ov2 clk rst_n cal done parix_channel
 
@@ -18,11 +19,24 @@ vkey key 0 pulse(0 1 {tkey+khalf} 20n 20n {khalf-20n} {2*khalf})
 bantenna antenna ret v={vpeak}*v(key)*sin(6.283185307*fcarrier*time)
 rantenna antenna rf {rant}
 
+* STEP IN THE ON WINDOW
+* Corners every nanosecond hold the step to a fifth of the carrier period while
+* the on window settles and is averaged. Steps left to the error control read
+* the rectified level 4.5% high on the detector alone.
+vtick tick 0 pulse(0 0 {tkey+2*khalf-tfine} 1n 1n 1n 4n {tfine/4n})
+
 .save v(out) v(done) v(key)
-.tran 5n {tkey+5*khalf}
+.tran 5n {tkey+3*khalf} 0 50n
 
 .control
 set num_threads=1
-run
+
+* TIME STEP
+* The bridges make ngspice cut trtol from 7 to 1 for the whole circuit, which
+* adds two thirds to the steps. The default of the analog benches is restored.
+set xtrtol=7
+
+* The .tran line runs once, after this section. A run command here would
+* simulate the whole channel a second time.
 .endc
 .end

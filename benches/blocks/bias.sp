@@ -1,9 +1,8 @@
 Parix bias currents, flat I*R over temperature and start-up
 
 * SUPPLY
-* The DC value gives the operating point, and the ramps apply to the transient only.
-vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
-vfast vddf 0 dc {vdd} pwl(0 0 2u {vdd})
+vdd vdd 0 pwl(0 0 1m {vdd})
+vfast vddf 0 pwl(0 0 2u {vdd})
 vss vss 0 0
 
 * DUT ON THE SLOW RAMP

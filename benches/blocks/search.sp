@@ -1,4 +1,4 @@
-Parix offset search, logic in Icarus against the transistor comparator
+Parix offset search, logic in Verilator against the transistor comparator
 
 .param target=37.3 vcmp=0.70 lsb=3.2m
 .param cal_at=2u
