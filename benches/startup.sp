@@ -23,11 +23,10 @@ cload out 0 1p
 .ends
 
 * SUPPLIES
-* The DC values apply to the operating point only. The slow copy is left unpowered there,
-* because with both copies at full supply the fast corner's operating point fails and
-* falls back to a dead transient one. Its band is taken from the fast copy, which is identical.
+* The DC values apply to the operating point only, and the ramps to the transient.
 vfast fast 0 dc {vdd} pwl(0 0 2u {vdd})
 vslow slow 0 dc 0 pwl(0 0 1m {vdd})
+.csparam supply={vdd}
 
 xfast fast startup_channel
 xslow slow startup_channel
@@ -42,9 +41,21 @@ xslow slow startup_channel
 set num_threads=1
 
 * OPERATING POINT
+* Newton fails at some corners, and ngspice then falls back to a transient operating point
+* that can land in the dead state or fail. The slow copy is unpowered for the first try,
+* and both copies are powered for a second one when the fast copy is not alive. A failed
+* let keeps the old value, so a missing vector leaves alive at zero. Both copies are
+* identical, so the fast copy gives the band for both.
+op
+let alive = 0
+let alive = @n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids] gt 1e-6
+if alive eq 0
+  alter vslow dc = $&supply
+  op
+end
+
 * The amplifier current is read in its diode, since the bias block's own iamp and iref
 * devices have bus names that cannot be probed. The iref pair copies the xmnd leg.
-op
 let iamp_ua = 1e6*@n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids]
 let igb_ua = 1e6*@n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids]
 let idac_ua = 1e6*@n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]
@@ -84,7 +95,9 @@ set op_vg = $&op_vg
 * START-UP
 * Every node starts at zero. A quantity is settled once it stays within 1 % of its
 * operating point, and one still outside at the end counts to the end of the run.
-tran 0.5u 1.05m 0 0.5u uic
+* A 0.5 us step stops at slow_cold near 0.89 ms with a vanishing step in the slow copy's
+* npn13G2, so the step is held to 0.2 us.
+tran 0.2u 1.05m 0 0.2u uic
 let late_fast = (abs(@n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids]/$op_amp - 1) gt 0.01)
 let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids]/$op_gb - 1) gt 0.01)
 let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]/$op_dac - 1) gt 0.01)
@@ -103,6 +116,11 @@ end
 if settle_slow_us lt 0
   let settle_slow_us = 0
 end
-print settle_us settle_slow_us
+
+* An aborted transient leaves a short record, and no figure is printed from it.
+let finish = vecmax(time)
+if finish gt 1.0499e-3
+  print settle_us settle_slow_us
+end
 .endc
 .end

@@ -85,7 +85,7 @@ b=0
 m=1}
 C {lab_pin.sym} 640 -770 0 1 {name=l21 sig_type=std_logic lab=vcn,rcn[8:0]}
 C {lab_pin.sym} 640 -710 0 1 {name=l22 sig_type=std_logic lab=rcn[8:0],xc}
-T {10 units, sinks keep about 0.21 V and the NMOS cascodes about 0.15 V} 580 -690 0 0 0.2 0.2 {}
+T {10 units, sinks keep about 0.24 V and the NMOS cascodes about 0.3 V} 580 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -480 0 0 {name=MNBC
 l=2u
 w=10u
@@ -206,9 +206,9 @@ C {lab_pin.sym} 2540 -740 0 0 {name=l58 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2580 -710 0 1 {name=l59 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2580 -740 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -480 0 0 {name=M3C
-l=2u
-w=40u
-ng=4
+l=6u
+w=120u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -216,11 +216,11 @@ C {lab_pin.sym} 2260 -510 0 1 {name=l61 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2220 -480 0 0 {name=l62 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2260 -450 0 1 {name=l63 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 2260 -480 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {NMOS cascodes} 2180 -430 0 0 0.2 0.2 {}
+T {NMOS cascodes, 6 um long for ro at 125 C} 2180 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -480 0 0 {name=M4C
-l=2u
-w=40u
-ng=4
+l=6u
+w=120u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -265,26 +265,26 @@ C {lab_pin.sym} 3220 -970 0 1 {name=l79 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3220 -1000 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {load, 20 units, 200 uA} 3140 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -480 0 0 {name=M6
-l=4u
+l=2u
 w=120u
 ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 3220 -510 0 1 {name=l81 sig_type=std_logic lab=out}
-C {lab_pin.sym} 3180 -480 0 0 {name=l82 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 3180 -480 0 0 {name=l82 sig_type=std_logic lab=g6}
 C {lab_pin.sym} 3220 -450 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 -480 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {L = 4 um, since 8 um put 6 pF on d2 and the second pole near 16 MHz} 3140 -430 0 0 0.2 0.2 {}
+T {L = 2 um and moderate inversion, so it stays saturated at out = 0.2 V when slow and hot} 3140 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3520 -792.0 0 0 {name=CC
 model=cap_cmim
-w=25u
-l=25u
+w=27u
+l=27u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3520 -822.0 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3520 -762.0 0 1 {name=l86 sig_type=std_logic lab=cz}
-T {Cc about 0.94 pF, GBW near 125 MHz at gain 100} 3460 -742.0 0 0 0.2 0.2 {}
+T {Cc about 1.1 pF, GBW near 125 MHz at gain 100} 3460 -742.0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3520 -532.0 0 0 {name=RZ
 w=1e-6
 l=7.5e-6
@@ -296,6 +296,30 @@ m=1}
 C {lab_pin.sym} 3520 -562.0 0 1 {name=l87 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 3520 -502.0 0 1 {name=l88 sig_type=std_logic lab=d2}
 T {nulling resistor, one matched unit} 3460 -482.0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -740 0 0 {name=MF
+l=4u
+w=80u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4220 -770 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 -740 0 0 {name=l102 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 4220 -710 0 1 {name=l103 sig_type=std_logic lab=g6}
+C {lab_pin.sym} 4220 -740 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {level shift, d2 sits one VGS above g6 so the NMOS cascodes keep room at 125 C} 4140 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -480 0 0 {name=MFS
+l=8u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4220 -510 0 1 {name=l105 sig_type=std_logic lab=g6}
+C {lab_pin.sym} 4180 -480 0 0 {name=l106 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 4220 -450 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 -480 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {follower sink, one NMOS unit} 4140 -430 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 -142.0 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 40 0 0 {name=CW1
 model=cparasitic
@@ -333,3 +357,9 @@ C=10f
 spiceprefix=X}
 C {lab_pin.sym} 1600 10 0 1 {name=l99 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1600 70 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 40 0 0 {name=CW7
+model=cparasitic
+C=10f
+spiceprefix=X}
+C {lab_pin.sym} 1920 10 0 1 {name=l109 sig_type=std_logic lab=g6}
+C {lab_pin.sym} 1920 70 0 1 {name=l110 sig_type=std_logic lab=vss}

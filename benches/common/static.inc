@@ -28,3 +28,18 @@ xbstrobe strobe levelstrobe vdd 0 sg13g2_buf_1
 
 * OUTPUT LOAD
 cload out 0 1p
+
+* BIAS OPERATING POINT
+* At ss and -40 C the operating point search stalls on the bias block's
+* bipolar core, which has a second solution at zero current. These values,
+* from a slow_cold run, only seed the search.
+.nodeset v(xafe.xbias.pg)=0.52
+.nodeset v(xafe.xbias.pgm)=0.61
+.nodeset v(xafe.xbias.ng)=0.38
+.nodeset v(xafe.xbias.nd)=0.48
+.nodeset v(xafe.xbias.a)=0.77
+.nodeset v(xafe.xbias.b)=0.77
+.nodeset v(xafe.xbias.e2)=0.72
+.nodeset v(xafe.xbias.od)=0.55
+.nodeset v(xafe.xbias.tail)=0.42
+.nodeset v(xafe.xbias.sd)=0.57
