@@ -47,7 +47,10 @@ $(COSIM): rtl/parix_sar.sv rtl/parix_sar_cosim.sv
 channel: netlists sar
 	signoff sim signoff/parix.toml channel --corner typical
 
-check: netlists sar tests signoff pending
+# The pending list is printed whatever the verdict, and the verdict is kept.
+check: netlists sar tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 tests:
 	tclsh tests/run.tcl

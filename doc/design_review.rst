@@ -56,7 +56,9 @@ Findings
      - A half-weight DAC unit switched into inn by done turns the residual
        into ±½ LSB.
      - Rows offset_trimmed (20 samples, both signs), offset_trimmed_corners
-       and offset_trimmed_stretch; cal cases just above and below a code edge.
+       and offset_trimmed_stretch; our own row offset_code_edge, whose
+       starting offsets of 3.93 and 3.97 mV sit either side of the typical
+       edge between codes 40 and 41.
    * - R5
      - The channel run did not fit its transient, and a uniform fine step
        would have cost about 4.5 CPU minutes a run.
@@ -70,13 +72,14 @@ Findings
      - Minor
      - Replica of 4 to 8 detector-sized units; a responsivity record over 20
        fixed seeds at codes 0 and 4.
-     - Not built yet: the record is a make target of the model issue.
+     - Not built yet, and listed as pending (replica_record): the record is a
+       make target that comes with the model.
    * - R7
      - The gain budget had no open-loop gain line.
      - Minor
      - A0 of at least 80 dB at slow added to the amplifier's budget.
-     - Bench loop prints the DC loop gain beside bandwidth and phase margin;
-       block row amp_a0.
+     - Our own row loop_gain_dc (at least 40 dB at every corner), printed by
+       bench loop beside bandwidth and phase margin; block row amp_a0.
    * - R8
      - ret is in series with the antenna at 200 MHz.
      - Minor
@@ -101,8 +104,11 @@ Later cases
        capacitance, which a 1 ms ramp does not. Settling judged against the
        run's own final value also passes a bias stuck near zero.
      - Serious
-     - The start-up bench adds a 1 ms ramp from a discharged state, and
-       judges each bias current and vg against its operating value from an
-       operating point of the same circuit.
-     - Row startup (fast ramp) and our own row startup_slow_ramp, at every
-       corner.
+     - The start-up bench runs two copies of the channel from a discharged
+       state, one on a 2 µs and one on a 1 ms supply ramp. Each watched
+       current and vg must settle within 1% of the operating point, and the
+       operating point itself must lie within 40% of the design currents and
+       the 200 mV overdrive, so a dead bias fails both.
+     - Row startup (fast ramp) and our own rows startup_slow_ramp and
+       startup_operating_point, at every corner; block rows bias_settle,
+       bias_settle_slow and bias_currents for parix_bias alone.

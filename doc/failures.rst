@@ -68,3 +68,48 @@ CI stopped at once with ``No rule to make target
 'build/xschem/parix_det.spice'``, because the commit listed parix_det among the
 cells before its schematic was added. Fix: the schematics of parix_det,
 parix_gbias and parix_refs are committed with the Makefile that names them.
+
+Amplifier gain fell to 78 dB at slow
+------------------------------------
+
+At ss, 1.14 V and 125 °C the amplifier's open-loop gain was 78.2 dB against
+80 dB, and its slope at out = 0.2 V had lost 7.4% against 2%. The first
+stage's output node sits at the output device's gate-source voltage, 0.40 V at
+slow, which left the NMOS cascode below its saturation voltage. The output
+device, 4 µm long, was in triode at 0.2 V. Fix: an NMOS follower between the
+first stage and the output device lifts the first stage's output by one VGS,
+the output device is 2 µm long, the cascodes are longer, and Cc grew to keep
+the bandwidth and phase margin. The gain at slow is now 86.6 dB
+(``signoff sim signoff/parix_blocks.toml amp --corner slow``).
+
+Operating point lost at slow and cold
+-------------------------------------
+
+At ss and −40 °C the DC operating point of the whole channel failed in the
+trim and loop benches, and ngspice fell back to a solution with the bias
+block off (a loop gain of 0.14 in place of 100). The bias block's bipolar core
+also has a solution at zero current, and gmin and source stepping both end
+there. The transient start-up works at every corner. Fix: the benches that
+need an operating point seed the bias block's nodes with ``.nodeset`` values
+from a slow_cold run. The start-up bench does not rely on the operating point
+alone, since it also holds the settled currents to their design values.
+
+Channel simulated twice
+-----------------------
+
+The first channel deck had both a ``.tran`` line and a ``run`` command in its
+control section. In batch mode ngspice runs the ``.tran`` line again after the
+control section, so every channel run took twice its time, and the second
+evaluation of the measures printed ``failed``. Fix: the control section only
+sets options, and the ``.tran`` line runs once.
+
+Rectified level read high with a free time step
+-----------------------------------------------
+
+With the step left to the truncation-error control, the detector alone read a
+rectified step of 1.373 mV at 200 MHz, against 1.314 mV with a 10 ps step. The
+error control lets the step grow to about a sixth of the carrier period, where
+the integration biases the rectified level. A 0.5 ns cap gives 1.3136 mV. Fix:
+the channel bench places pulse corners every nanosecond during the last
+1.5 µs of the on window, which holds the step there without slowing the rest
+of the run (the detector alone then reads 1.307 mV, 0.5% low).
