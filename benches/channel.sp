@@ -26,7 +26,7 @@ rantenna antenna rf {rant}
 vtick tick 0 pulse(0 0 {tkey+2*khalf-tfine} 1n 1n 1n 4n {tfine/4n})
 
 .save v(out) v(done) v(key)
-.tran 5n {tkey+3*khalf} 0 50n
+.tran 5n {tkey+3*khalf} 0 50n uic
 
 .control
 set num_threads=1

@@ -40,16 +40,12 @@ rantenna antenna rf 92
 xopen vdd 0 rf_open ret_open out_open ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 half strobe q_open inn fbn parix_afe_open
 
 * The open copy's bias gets the same seeds as the channel's.
-.nodeset v(xopen.xbias.pg)=0.52
-.nodeset v(xopen.xbias.pgm)=0.61
 .nodeset v(xopen.xbias.ng)=0.38
 .nodeset v(xopen.xbias.nd)=0.48
 .nodeset v(xopen.xbias.a)=0.77
 .nodeset v(xopen.xbias.b)=0.77
 .nodeset v(xopen.xbias.e2)=0.72
-.nodeset v(xopen.xbias.od)=0.55
 .nodeset v(xopen.xbias.tail)=0.42
-.nodeset v(xopen.xbias.sd)=0.57
 vantenna_open antenna_open ret_open dc 0 ac 1
 rantenna_open antenna_open rf_open 92
 cload_open out_open 0 1p

@@ -20,7 +20,7 @@ set num_threads=1
 * The bridges make ngspice cut trtol from 7 to 1 for the whole circuit, which
 * adds two thirds to the steps. The default of the analog benches is restored.
 set xtrtol=7
-tran 5n 44u 0 50n
+tran 5n 44u 0 50n uic
 
 * AVERAGE AFTER THE SEARCH
 * The clock keeps running, so the logic's clocked current is in the average.

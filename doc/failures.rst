@@ -113,3 +113,23 @@ the integration biases the rectified level. A 0.5 ns cap gives 1.3136 mV. Fix:
 the channel bench places pulse corners every nanosecond during the last
 1.5 µs of the on window, which holds the step there without slowing the rest
 of the run (the detector alone then reads 1.307 mV, 0.5% low).
+
+Operating point seeds stalled the loop bench at fast
+----------------------------------------------------
+
+The first seeds for the bias block were absolute slow_cold voltages on every
+node. At fast (1.26 V) the PMOS gate seeds sat 0.12 V off, the operating
+point search failed, and the loop bench spent 13 minutes in ngspice's
+transient fallback before it was stopped. Fix: only the nodes referred to
+ground are seeded. Loop, trim and noise then converge at all four corners
+without stepping.
+
+Calibration runs spent their first 20 s on an operating point
+-------------------------------------------------------------
+
+The benches with the search logic computed an operating point at zero supply
+before the ramp. At slow this stalled on the unbiased bipolar core (a singular
+matrix in the bias block), and the planted-fault runs at slow took over ten
+minutes each. Fix: these transients start from a discharged circuit (``uic``),
+which is also the physical state at power-up. A calibration run at slow gives
+the same code and offset to 1 µV and takes 55 s of CPU instead of 75 s.

@@ -1,7 +1,9 @@
 * SUPPLY AND CONTROLS
 * The supply ramps in 2 us. The bench clock starts shortly before cal, since
 * the search is idle until then. Its edges fall a quarter period off the
-* microsecond grid, so no control edge meets a clock edge.
+* microsecond grid, so no control edge meets a clock edge. The transients
+* start from a discharged circuit (uic), since the operating point at zero
+* supply stalls on the bias block's unbiased bipolar core at slow.
 vsupply supply 0 pwl(0 0 2u {vdd})
 rsupply supply vdd 1
 vclock clock_source 0 pulse(0 {vdd} 20.25u 200p 200p 249.8n 500n)

@@ -32,14 +32,11 @@ cload out 0 1p
 * BIAS OPERATING POINT
 * At ss and -40 C the operating point search stalls on the bias block's
 * bipolar core, which has a second solution at zero current. These values,
-* from a slow_cold run, only seed the search.
-.nodeset v(xafe.xbias.pg)=0.52
-.nodeset v(xafe.xbias.pgm)=0.61
+* from a slow_cold run, only seed the search. Only nodes referred to ground
+* are seeded, since PMOS gate seeds off by the supply step stall it at fast.
 .nodeset v(xafe.xbias.ng)=0.38
 .nodeset v(xafe.xbias.nd)=0.48
 .nodeset v(xafe.xbias.a)=0.77
 .nodeset v(xafe.xbias.b)=0.77
 .nodeset v(xafe.xbias.e2)=0.72
-.nodeset v(xafe.xbias.od)=0.55
 .nodeset v(xafe.xbias.tail)=0.42
-.nodeset v(xafe.xbias.sd)=0.57
