@@ -48,7 +48,47 @@ cosimulated in ngspice.
 
 ## Results
 
-@@RESULTS@@
+Every figure below comes from one `make check` on a clean clone
+(`signoff run signoff/parix.toml`, 2026-12-22), simulated on the schematic
+netlists with their estimated wire loads. Each is the worst over the corners
+that the row names (typical tt 1.20 V 27 °C, slow ss 1.14 V 125 °C, fast ff
+1.26 V −40 °C, slow_cold ss 1.14 V −40 °C), with the corner where it occurs.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| resp_typical | ≥ 20 kV/W | 133.3 kV/W | typical |
+| resp_typical_cold, resp_typical_hot | ≥ 20 kV/W | 131.4, 133.6 kV/W | typical at −40 and 125 °C |
+| resp_slow, resp_slow_cold | ≥ 20 kV/W | 139.2, 134.3 kV/W | slow, slow_cold |
+| resp_fast, resp_fast_hot | ≥ 20 kV/W | 120.1, 119.1 kV/W | fast, fast at 125 °C |
+| resp_flat_low, resp_flat_high | ≥ 0.8414, ≤ 1.1885 | 0.893, 1.044 | fast at 125 °C, slow |
+| offset_trimmed | ≤ 0.5 mV | 0.213 mV | typical, 20 samples, ±4 mV start |
+| offset_trimmed_corners | ≤ 0.5 mV | 0.154 mV | typical, +4 mV start |
+| offset_trimmed_stretch (stretch) | ≤ 0.25 mV | 0.213 mV | typical, 20 samples |
+| offset_untrimmed (reported) | sigma | 0.357 mV | typical, 20 samples |
+| trim_range | ≥ 10 mV | 12.42 mV | slow_cold |
+| noise_100k | ≤ 30 nV/√Hz | 23.5 nV/√Hz | slow |
+| bandwidth | ≥ 500 kHz | 1011 kHz | slow |
+| phase_margin | ≥ 55° | 69.3° | fast |
+| supply_power | ≤ 1.5 mW | 0.677 mW | typical |
+| startup (2 µs ramp) | ≤ 20 µs | 16.0 µs | slow |
+| thz_responsivity (reported) | | 124.0 kV/W | typical, match inductor Q of 15 |
+| model_agreement, sar_bench, sar_reset, flow_* | | not built | pending |
+
+The project's own rows in the same run:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| startup_slow_ramp (1 ms ramp) | ≤ 20 µs | 0 µs | every corner |
+| startup_operating_point | ≤ 40% | 31.8% | slow_cold (amplifier bias 6.8 µA against 10 µA) |
+| loop_gain_dc | ≥ 40 dB | 46.5 dB | slow |
+| offset_code_edge | ≤ 0.5 mV | 0.186 mV | typical, 3.93 and 3.97 mV start |
+
+The block configuration (`signoff run signoff/parix_blocks.toml`) holds each
+cell to its budget in the plan. Two of its rows are missed and pending: the
+gate bias overdrive at code 4 moves from 168 mV (slow) to 227 mV (fast)
+against 192 to 208 mV, and the noise of `ret` is 9.7 nV/√Hz against 5. The
+planted fault (the comparator output reaching the logic through an inverter)
+fails offset_trimmed_corners, as it must.
 
 ## Build and check
 
@@ -77,7 +117,23 @@ which the specification judges on the extracted netlist.
 
 ## Run times
 
-@@TIMES@@
+CPU seconds of one ngspice run at typical, each deck from the CI run above,
+eight runs at once on an 8-core machine:
+
+| Bench | CPU per run | Runs in CI |
+|---|---|---|
+| channel | 100 s | 7 |
+| cal | 43 s | 50, and 8 more for the planted fault |
+| power | 45 s | 1 |
+| startup | 74 s | 4 |
+| loop | 15 s | 4 |
+| trim | 13 s | 4 |
+| noise | 4 s | 4 |
+| thz | 1.5 s | 1 |
+
+The plan budgets a calibration run under 30 s, and it still takes 43 s. The
+whole of `.ci/run` on a clean clone took 12 min 40 s of wall time (84 CPU
+minutes) on 8 cores.
 
 ## Tools
 
