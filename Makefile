@@ -8,7 +8,6 @@ CELLS := parix_det parix_gbias parix_bias parix_refs parix_amp parix_fb parix_da
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VVP := build/sar/parix_sar.vvp
 COSIM := build/sar/parix_sar.so
-NGSPICE_SHIM := /usr/local/share/ngspice/scripts/src
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -31,11 +31,6 @@ vtick tick 0 pulse(0 0 {tkey+2*khalf-tfine} 1n 1n 1n 4n {tfine/4n})
 .control
 set num_threads=1
 
-* TIME STEP
-* The bridges make ngspice cut trtol from 7 to 1 for the whole circuit, which
-* adds two thirds to the steps. The default of the analog benches is restored.
-set xtrtol=7
-
 * The .tran line runs once, after this section. A run command here would
 * simulate the whole channel a second time.
 .endc

@@ -15,11 +15,6 @@ rantenna antenna rf {rant}
 
 .control
 set num_threads=1
-
-* TIME STEP
-* The bridges make ngspice cut trtol from 7 to 1 for the whole circuit, which
-* adds two thirds to the steps. The default of the analog benches is restored.
-set xtrtol=7
 tran 5n 44u 0 50n uic
 
 * AVERAGE AFTER THE SEARCH
