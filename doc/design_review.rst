@@ -66,9 +66,10 @@ Findings
      - cal at 22 µs, 6 clocks a bit, done near 41 µs, keying from 42 µs,
        end by 55 µs. Only the keyed windows take fine steps.
      - CPU time of each bench and the wall time of CI, recorded in the
-       README. A channel run takes 100 s of CPU and the whole CI 12 min 40 s
-       on 8 cores, but a calibration run still takes 43 s against the 30 s
-       that the plan budgets.
+       README. In the clean-clone CI run that the README quotes, a channel
+       run took 100 s of CPU and the whole CI 12 min 40 s on 8 cores, but a
+       calibration run still took 43 s against the 30 s that the plan
+       budgets.
    * - R6
      - Replica-to-detector mismatch is in no sampled row.
      - Minor

@@ -24,7 +24,8 @@ Calibration run far over its CPU budget
 ---------------------------------------
 
 The first calibration run with every cell at transistor level took 17,963
-steps and over 3 CPU minutes, against 30 s in the plan. The step was capped at
+steps and over 3 CPU minutes, against 30 s in the plan (``signoff sim
+signoff/parix.toml cal --corner typical``, schematic). The step was capped at
 the 5 ns print step, the clock ran from 2.25 µs although the search starts at
 22 µs, and each clock edge costs about 40 steps. Half of the time per step went
 into the 704 rppd instances, 260 of which were two RC gate filters built from
@@ -42,7 +43,8 @@ The amplifier branch of parix_bias read 0.012 µA instead of about 10 µA. The
 bench's stand-in for the amplifier's diode had its drain and source on the
 current probe and only its gate on ``iamp``, so the mirror output saw no load.
 Fix: the stand-in is a diode (drain and gate on ``iamp``). The current then
-reads 10.9 µA at typical.
+reads 10.9 µA at typical (``signoff sim signoff/parix_blocks.toml bias
+--corner typical``, schematic).
 
 Offset LSB read a third of its value
 ------------------------------------
@@ -107,7 +109,9 @@ Rectified level read high with a free time step
 -----------------------------------------------
 
 With the step left to the truncation-error control, the detector alone read a
-rectified step of 1.373 mV at 200 MHz, against 1.314 mV with a 10 ps step. The
+rectified step of 1.373 mV at 200 MHz, against 1.314 mV with a 10 ps step
+(copies of the det block bench's deck at typical, schematic, with only the
+step settings changed). The
 error control lets the step grow to about a sixth of the carrier period, where
 the integration biases the rectified level. A 0.5 ns cap gives 1.3136 mV. Fix:
 the channel bench places pulse corners every nanosecond during the last
@@ -132,4 +136,6 @@ before the ramp. At slow this stalled on the unbiased bipolar core (a singular
 matrix in the bias block), and the planted-fault runs at slow took over ten
 minutes each. Fix: these transients start from a discharged circuit (``uic``),
 which is also the physical state at power-up. A calibration run at slow gives
-the same code and offset to 1 µV and takes 55 s of CPU instead of 75 s.
+the same code and offset to 1 µV and takes 55 s of CPU instead of 75 s (the
+deck of ``signoff sim signoff/parix.toml cal --corner slow`` run by ngspice
+with and without ``uic``, schematic).
