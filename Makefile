@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # xschem wants a writable ~/.xschem, and runs started together share nothing else
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists sar channel check tests signoff pending clean
+.PHONY: all netlists sar channel check tests signoff pending crossings replica-record clean
 
 all: netlists sar channel
 
@@ -59,6 +59,14 @@ signoff:
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# RECORDS
+# Longer than CI allows; each writes its table under doc/ with the date.
+crossings: netlists sar
+	tclsh scripts/crossings.tcl
+
+replica-record: netlists sar
+	tclsh scripts/replica_record.tcl
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ Parix trim range: antenna DC level that balances the comparator at codes 0, 32 a
 
 .csparam supply={vdd}
 
-xafe vdd 0 rf ret out ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 half strobe q parix_afe
+xafe vdd 0 rf ret out ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 half strobe q inn inn parix_afe
 
 * ANTENNA
 * The DC level reaches the amplifier through the detector channel, which

@@ -1,13 +1,16 @@
 * Parix detector channel
 
 * ANALOG FRONT END AND READOUT
-.subckt parix_afe vdd vss rf ret out ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 half strobe q
+* The divider's tap (fbn) is a port of its own, so that a bench can open the
+* readout loop between it and the amplifier input (inn). Every other user joins
+* the two.
+.subckt parix_afe vdd vss rf ret out ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 half strobe q inn fbn
 xbias vdd vss iamp igb idac iref parix_bias
 xrefs vdd vss iref ret vcmp parix_refs
 xgbias vdd vss igb ret ov0 ov1 ov2 vg parix_gbias
 xdet rf vg det vss parix_det
 xamp vdd vss iamp det inn out parix_amp
-xfb out inn vss parix_fb
+xfb out fbn vss parix_fb
 xdac vdd vss idac t0 t1 t2 t3 t4 t5 half inn parix_dac
 xcmp vdd vss strobe out vcmp q parix_cmp
 
@@ -27,7 +30,7 @@ xcwbias4 iref vss cparasitic C=10f
 
 * CHANNEL WITH ITS SEARCH LOGIC
 .subckt parix_channel vdd vss rf ret out ov0 ov1 ov2 clk rst_n cal done
-xafe vdd vss rf ret out ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 done strobe q parix_afe
+xafe vdd vss rf ret out ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 done strobe q inn inn parix_afe
 
 * input buffers
 xbclk clk_buf clk vdd vss sg13g2_buf_1

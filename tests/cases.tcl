@@ -3,4 +3,49 @@ set known {
     keyed_step.sp       {resp_kvw 50 0.05}
     keyed_swapped.sp    {resp_kvw -50 0.05}
     keyed_garbled.sp    fails
+    loop_no_crossing.sp fails
+    noise_no_source.sp  fails
 }
+
+# TWO-POLE LOOP
+# The values of loop_two_pole.sp. rin loads the divider's tap, so the loop
+# gain is T(f) = t0/((1 + jf/f1)(1 + jf/f2)) with t0 = a0*beta.
+proc two_pole_answers {} {
+    set pi [expr {acos(-1)}]
+    set a0 1e5; set f1 1e3; set f2 3e6
+    set rtop 99e3; set rbottom 1e3; set rin 1e6
+    set rlow [expr {$rbottom*$rin/($rbottom + $rin)}]
+    set t0 [expr {$a0*$rlow/($rtop + $rlow)}]
+
+    # crossover: (1 + u/f1^2)(1 + u/f2^2) = t0^2 with u = f^2
+    set qa [expr {1.0/($f1*$f1*$f2*$f2)}]
+    set qb [expr {1.0/($f1*$f1) + 1.0/($f2*$f2)}]
+    set qc [expr {1 - $t0*$t0}]
+    set fc [expr {sqrt((-$qb + sqrt($qb*$qb - 4*$qa*$qc))/(2*$qa))}]
+    set pm [expr {180 - (atan($fc/$f1) + atan($fc/$f2))*180/$pi}]
+    set a0_db [expr {20*log10($t0/sqrt((1 + 1/($f1*$f1))*(1 + 1/($f2*$f2))))}]
+
+    # closed loop: a0/D with |D|^2 = (a - b f^2)^2 + c^2 f^2, down 3 dB from 1 kHz
+    set a [expr {1 + $t0}]
+    set b [expr {1.0/($f1*$f2)}]
+    set c [expr {1.0/$f1 + 1.0/$f2}]
+    set ref [expr {($a - $b*1e6)**2 + $c*$c*1e6}]
+    set qa [expr {$b*$b}]
+    set qb [expr {$c*$c - 2*$a*$b}]
+    set qc [expr {$a*$a - 2*$ref}]
+    set bw [expr {sqrt((-$qb + sqrt($qb*$qb - 4*$qa*$qc))/(2*$qa))}]
+    set gain [expr {$a0/sqrt($ref)}]
+
+    # The sweep has 20 points a decade, and a crossing interpolated on it is
+    # within 0.5% of the exact one.
+    return [list gain_1k $gain 0.01 bw_khz [expr {$bw/1e3}] [expr {$bw/1e5}] \
+        a0_db $a0_db 0.01 fc_khz [expr {$fc/1e3}] [expr {$fc/1e5}] pm_deg $pm 0.3]
+}
+lappend known loop_two_pole.sp [two_pole_answers]
+
+# RESISTOR NOISE
+# sqrt(4kTR) of 10 kOhm at 27 C, referred back through the gain of 10
+set boltzmann 1.380649e-23
+lappend known noise_resistor.sp \
+    [list vn_nv [expr {1e9*sqrt(4*$boltzmann*300.15*10e3)}] 0.02 \
+         vout_nv [expr {1e10*sqrt(4*$boltzmann*300.15*10e3)}] 0.2 referral 1 0.001]

@@ -5,11 +5,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root tests cases.tcl]
 
-# ngspice prints 'name = value' for each measure; a failed one says so
+# ngspice prints 'name = value' for each measure, or 'plot.name = value' off
+# the current plot; a failed one says so
 proc figures {text} {
     set found [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value]
+        if {[regexp {^\s*(?:\w+\.)*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value]
             && [string is double -strict $value]} {
             dict set found [string tolower $name] $value
         }

@@ -13,10 +13,19 @@ rreset reset_source rst_n 100
 vcal cal_source 0 pwl(0 0 22u 0 22.0002u {vdd})
 rcal cal_source cal 100
 
-* OVERDRIVE CODE 4
-rov2 ov2 vdd 1k
-rov1 ov1 0 1k
-rov0 ov0 0 1k
+* OVERDRIVE CODE
+* Code 4 unless a run sets ov_code. Each pin is tied to the ramped supply or
+* to ground through 1 kOhm, and the other tie is left open at 1 TOhm.
+.param ov_code=4
+.param ov_bit2={floor(ov_code/4)}
+.param ov_bit1={floor(ov_code/2) - 2*floor(ov_code/4)}
+.param ov_bit0={ov_code - 2*floor(ov_code/2)}
+rov2_high ov2 vdd {1k + 1t*(1 - ov_bit2)}
+rov2_low ov2 0 {1k + 1t*ov_bit2}
+rov1_high ov1 vdd {1k + 1t*(1 - ov_bit1)}
+rov1_low ov1 0 {1k + 1t*ov_bit1}
+rov0_high ov0 vdd {1k + 1t*(1 - ov_bit0)}
+rov0_low ov0 0 {1k + 1t*ov_bit0}
 
 * OUTPUT LOAD
 * The column bus of the next stage.
