@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 .PHONY: all netlists sar channel check tests signoff pending clean
 
-all: netlists sar channel
+all: netlists sar layout channel
 
 netlists: $(NETLISTS)
 
@@ -42,6 +42,39 @@ $(COSIM): rtl/parix_sar.sv rtl/parix_sar_cosim.sv
 	@test -f build/sar/vl/_obj_dir/Vlng__ALL.a || { cat build/sar/vl/vlnggen.log; exit 1; }
 	cd build/sar/vl && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o \
 	    _obj_dir/verilated_threads.o _obj_dir/Vlng__ALL.a -pthread -o ../parix_sar.so
+
+# LAYOUT
+# Magic draws each block of layout/parix_*.tcl into build/layout/CELL.gds.
+# It leaves EXTBlock out of its rppd, which the kit's LVS needs, so KLayout
+# adds it over every PolyRes afterwards.
+
+LAYOUT_SCRIPTS := $(filter-out layout/parix_core.tcl,$(wildcard layout/parix_*.tcl))
+LAYOUT_CELLS := $(basename $(notdir $(LAYOUT_SCRIPTS)))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+PICTURES := $(LAYOUT_CELLS:%=doc/layout_%.png)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python that has the klayout module))
+
+.PHONY: layout pictures
+
+layout: $(LAYOUT_GDS)
+
+# Every configuration that simulates a drawn cell reads its GDS.
+channel check signoff: layout
+
+$(LAYOUT_GDS) &: layout/parix_core.tcl $(LAYOUT_SCRIPTS) layout/extblock.py
+	@mkdir -p build/layout/magic
+	rm -f $(LAYOUT_GDS) build/layout/magic/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/parix_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	for cell in $(LAYOUT_CELLS); do \
+	    $(KLAYOUT_PYTHON) layout/extblock.py build/layout/magic/$$cell.gds build/layout/$$cell.gds || exit 1; \
+	done
+
+pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 channel: netlists sar
 	signoff sim signoff/parix.toml channel --corner typical

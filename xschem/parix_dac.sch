@@ -211,18 +211,3 @@ C {lab_pin.sym} 1620 -150 0 1 {name=l61 sig_type=std_logic lab=td[6:0]}
 C {lab_pin.sym} 1580 -120 0 0 {name=l62 sig_type=std_logic lab=tb[6:0]}
 C {lab_pin.sym} 1620 -90 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 -120 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {WIRE LOADS} 2240 -523.0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2240 -328.0 0 0 {name=CW1
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {lab_pin.sym} 2240 -358.0 0 1 {name=l65 sig_type=std_logic lab=iout}
-C {lab_pin.sym} 2240 -298.0 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {iout to the amplifier} 2180 -278.0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2560 -328.0 0 0 {name=CW2
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {lab_pin.sym} 2560 -358.0 0 1 {name=l67 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2560 -298.0 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {ib across the array} 2500 -278.0 0 0 0.2 0.2 {}

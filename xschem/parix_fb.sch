@@ -42,10 +42,3 @@ m=1}
 C {lab_pin.sym} 700 -280 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 -220 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {dummies, two at each end of the array} 640 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 -250 0 0 {name=CW1
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {lab_pin.sym} 1050 -280 0 1 {name=l7 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1050 -220 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {inn wiring along the array} 990 -200 0 0 0.2 0.2 {}
