@@ -60,7 +60,7 @@ KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python that h
 layout: $(LAYOUT_GDS)
 
 # Every configuration that simulates a drawn cell reads its GDS.
-channel check signoff: layout
+channel check signoff crossings replica-record: layout
 
 $(LAYOUT_GDS) &: layout/parix_core.tcl $(LAYOUT_SCRIPTS) layout/extblock.py
 	@mkdir -p build/layout/magic
