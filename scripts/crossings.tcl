@@ -47,8 +47,10 @@ proc run {config bench corner} {
     foreach line [split $text \n] {
         if {![string match "row *" $line]} continue
         incr rows
-        if {[regexp {^row (\w+), (met|missed) on the (\w+): (\S+) (\S*) \(([^)]*)\) at (\w+)} \
+        # signoff names the netlist only where a cell of the run is still a schematic
+        if {[regexp {^row (\w+), (met|missed)(?: on the (\w+))?: (\S+) (\S*) \(([^)]*)\) at (\w+)} \
                 $line -> row verdict netlist figure unit limit where]} {
+            if {$netlist eq ""} {set netlist extracted}
             lappend results [list $corner $bench $row $figure $unit $limit $verdict $netlist]
             if {$verdict eq "missed"} {incr misses}
         } elseif {[regexp {^row (\w+), not measured: (.*)$} $line -> row why]} {
@@ -82,8 +84,9 @@ These are the corners of the specification's ranges that CI does not run.
 Each block bench of the block configuration and the channel's loop, noise and
 trim benches ran once at each, with every row of its configuration held to
 its limit. A miss stays in this table and in the pending list until it is
-mended. Cells with a layout key ran on their extraction, the rest on the
-schematic (column Netlist).
+mended. Cells with a layout key ran on their extraction and the rest on their
+schematics, so the Netlist column reads extracted only where every cell of
+the run was extracted.
 
 Written by \`\`make crossings\`\` (scripts/crossings.tcl) on $date, with each run
 as \`\`signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0\`\`.
