@@ -80,6 +80,7 @@ proc port_label {name layer x y} {
 
 namespace eval parix {
     variable generated [dict create]
+    variable holders 0
 }
 
 proc device {generator args} {
@@ -88,7 +89,7 @@ proc device {generator args} {
         return [dict get $parix::generated $key]
     }
     set edit [cellname list window]
-    set holder parix_device[dict size $parix::generated]
+    set holder parix_device[incr parix::holders]
     load $holder
     box 0 0 0 0
     magic::gencell sg13g2::$generator device {*}$args
@@ -120,6 +121,9 @@ proc draw_blocks {folder out} {
         if {$block eq "parix_core"} {
             continue
         }
+        # Each block generates its own devices. A device cell that a second
+        # GDS takes from an earlier block comes out without its pSD.
+        set parix::generated [dict create]
         load $block
         namespace eval ::$block [list source $path]
         load $block

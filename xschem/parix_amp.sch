@@ -320,46 +320,3 @@ C {lab_pin.sym} 4180 -480 0 0 {name=l106 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 4220 -450 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 -480 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {follower sink, one NMOS unit} 4140 -430 0 0 0.2 0.2 {}
-T {WIRE LOADS} 0 -142.0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 40 0 0 {name=CW1
-model=cparasitic
-C=15f
-spiceprefix=X}
-C {lab_pin.sym} 0 10 0 1 {name=l89 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 0 70 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 40 0 0 {name=CW2
-model=cparasitic
-C=30f
-spiceprefix=X}
-C {lab_pin.sym} 320 10 0 1 {name=l91 sig_type=std_logic lab=out}
-C {lab_pin.sym} 320 70 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 40 0 0 {name=CW3
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 640 10 0 1 {name=l93 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 640 70 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 40 0 0 {name=CW4
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 960 10 0 1 {name=l95 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 960 70 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 40 0 0 {name=CW5
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 1280 10 0 1 {name=l97 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 1280 70 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 40 0 0 {name=CW6
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 1600 10 0 1 {name=l99 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1600 70 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 40 0 0 {name=CW7
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 1920 10 0 1 {name=l109 sig_type=std_logic lab=g6}
-C {lab_pin.sym} 1920 70 0 1 {name=l110 sig_type=std_logic lab=vss}
