@@ -48,8 +48,8 @@ set resistor_pads {bottom 0.19 top 8.17}
 
 set tap_width 0.3
 set diffusion_base 1.6
+set diffusion_top 1.4                    ;# diffusion under the next row's base
 set bus_offset 0.775                     ;# gate buses beyond the diffusion
-set row_pitch [expr {$finger_width + 3.0}]
 set segment_gap 0.6
 set track_margin 0.7
 set column_pitch 1.0
@@ -175,23 +175,27 @@ proc reach {table key y x} {
     }
 }
 
-# Places the segments of a row from x = 0 and returns its right end. tracks
-# names the row's metal3 tracks from the bottom up. The gates of the rail go
-# to the tap strip, those of the nets in bottom to the lower bus, and all
-# others to the upper bus.
+# Places the segments of a row from x = 0, as high as its widest segment, and
+# returns its right end. tracks names the row's metal3 tracks from the bottom
+# up. The gates of the rail go to the tap strip, those of the nets in bottom
+# to the lower bus, and all others to the upper bus.
 proc draw_row {name type base segments tracks {bottom {}}} {
-    foreach setting {finger_width well_margin cell_to_diffusion finger_space end_diffusion pad_offset
+    foreach setting {well_margin cell_to_diffusion finger_space end_diffusion pad_offset
                      tap_width diffusion_base bus_offset segment_gap track_margin} {
         variable $setting
     }
     set rail [expr {$type eq "p" ? "vdd" : "vss"}]
     set generator [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
     set offset [expr {$type eq "p" ? $well_margin : 0}]
+    set height 0
+    foreach item $segments {
+        set height [expr {max($height, [dict get $item w])}]
+    }
     set low [expr {$base + $diffusion_base}]
-    set high [expr {$low + $finger_width}]
+    set high [expr {$low + $height}]
 
     set count [llength $tracks]
-    set pitch [expr {$count > 1 ? ($finger_width - 2 * $track_margin) / ($count - 1) : 0}]
+    set pitch [expr {$count > 1 ? ($height - 2 * $track_margin) / ($count - 1) : 0}]
     set heights [dict create]
     foreach net $tracks index [lsearch -all $tracks *] {
         dict set heights $net [snap [expr {$low + $track_margin + $index * $pitch}]]
@@ -246,6 +250,11 @@ proc draw_row {name type base segments tracks {bottom {}}} {
     set right [expr {$x - $segment_gap}]
     dict set state::rows $name [dict create type $type base $base low $low high $high right $right heights $heights]
     return $right
+}
+
+proc next_base {row} {
+    variable diffusion_top
+    return [expr {[row_value $row high] + $diffusion_top}]
 }
 
 proc row_value {row key} {
@@ -591,20 +600,16 @@ set row_names {sink2 sink1 sink0 output cascode top pair0 pair1 source0 source1 
 set well_rows {top pair0 pair1 source0 source1 source2 source3}
 set nmos_rows {sink2 sink1 sink0 output cascode}
 set base 0.0
-set bases [dict create]
-foreach name $row_names {
-    dict set bases $name $base
-    set base [expr {$base + $row_pitch + ($name eq "cascode" ? $region_gap : 0)}]
-}
 
 # SINK ROWS
 
 set half_sinks [expr {$sink_units / 2}]
 set roles [deal $sink_rows $sink_columns {MFS MNBN MNBP dummy} [list s3 $half_sinks s4 $half_sinks]]
-for {set row 0} {$row < $sink_rows} {incr row} {
+for {set row [expr {$sink_rows - 1}]} {$row >= 0} {incr row -1} {
     set drains [array_row $roles $row $sink_columns {MFS g6 MNBN vbn MNBP vcp dummy vss s3 s3 s4 s4}]
     set segments [list [rail_segment n [dict get $sink_unit l] vss vbn $drains [dict get $sink_unit fingers]]]
-    set sink_right [draw_row sink$row n [dict get $bases sink$row] $segments {vss s3 vbn g6 vcp s4}]
+    set sink_right [draw_row sink$row n $base $segments {vss s3 vbn g6 vcp s4}]
+    set base [next_base sink$row]
 }
 
 # OUTPUT ROW
@@ -613,8 +618,9 @@ set segments [list \
     [rail_segment n [dict get $output l] vss g6 [lrepeat [expr {[dict get $output fingers] / 2}] out] 2] \
     [run_segment n [dict get $bottom_replica l] vss xc xc [dict get $bottom_replica fingers]] \
     [run_segment n [dict get $follower l] g6 vdd d2 [dict get $follower fingers]]]
-set output_right [draw_row output n [dict get $bases output] $segments {vss out vdd g6 xc vcn vcp yp d2 cz}]
+set output_right [draw_row output n $base $segments {vss out vdd g6 xc vcn vcp yp d2 cz}]
 set resistors_right [draw_resistors output [expr {$output_right + 2.0}] [list vcn xc $rc_units yp vcp $rp_units cz d2 1]]
+set base [next_base output]
 
 # NMOS CASCODES
 
@@ -625,7 +631,8 @@ foreach item [runs [interleave [expr {[dict get $bottom_cascode fingers] / 2}]]]
     lappend segments [run_segment n $l {*}[dict get {A {s3 d1} B {s4 d2}} $kind] vcn [expr {2 * $length}]]
 }
 lappend segments [dummy_segment n $l vss 1]
-draw_row cascode n [dict get $bases cascode] $segments {vss s3 d1 vcn d2 s4}
+draw_row cascode n $base $segments {vss s3 d1 vcn d2 s4}
+set base [expr {[next_base cascode] + $region_gap}]
 
 # PMOS MIRROR AND CASCODES
 
@@ -642,7 +649,8 @@ foreach item [runs [interleave [dict get $top_cascode fingers]]] {
 }
 lappend segments [dummy_segment p $l vdd 1]
 lappend segments [run_segment p [dict get $top_replica l] vdd yp yp [dict get $top_replica fingers] [dict get $top_replica w]]
-draw_row top p [dict get $bases top] $segments {vdd yp t1 d1 t2 d2}
+draw_row top p $base $segments {vdd yp t1 d1 t2 d2}
+set base [next_base top]
 
 # INPUT PAIR
 # Tail strips alternate with drain strips. The first half of a row takes the
@@ -668,7 +676,8 @@ foreach row {0 1} {
         lappend gates $gate $gate
     }
     set segments [list [dummy_segment p $l vdd $pair_dummies] [segment p $l $strips $gates] [dummy_segment p $l vdd $pair_dummies]]
-    draw_row pair$row p [dict get $bases pair$row] $segments {vdd s3 tail s4} {inp}
+    draw_row pair$row p $base $segments {vdd s3 tail s4} {inp}
+    set base [next_base pair$row]
 }
 
 # SOURCE UNITS
@@ -677,7 +686,8 @@ set roles [deal $source_rows $source_columns {MD MBN MBC dummy} [list T [expr {$
 for {set row 0} {$row < $source_rows} {incr row} {
     set drains [array_row $roles $row $source_columns {MD ib MBN vbn MBC vcn dummy vdd T tail O out}]
     set segments [list [rail_segment p [dict get $source_unit l] vdd ib $drains [dict get $source_unit fingers]]]
-    draw_row source$row p [dict get $bases source$row] $segments {vdd tail ib vbn vcn out}
+    draw_row source$row p $base $segments {vdd tail ib vbn vcn out}
+    set base [next_base source$row]
 }
 
 # TAPS AND WELL
