@@ -75,7 +75,7 @@ C {lab_pin.sym} 940 -740 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 -710 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -740 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {PMOS cascode bias leg} 900 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 -740 0 0 {name=RC[9:0]
+C {sg13g2_pr/rppd.sym} 640 -740 0 0 {name=RC[8:0]
 w=1e-6
 l=7.5e-6
 model=rppd
@@ -83,9 +83,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 640 -770 0 1 {name=l21 sig_type=std_logic lab=vcn,rcn[8:0]}
-C {lab_pin.sym} 640 -710 0 1 {name=l22 sig_type=std_logic lab=rcn[8:0],xc}
-T {10 units, sinks keep about 0.24 V and the NMOS cascodes about 0.3 V} 580 -690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 -770 0 1 {name=l21 sig_type=std_logic lab=vcn,rcn[7:0]}
+C {lab_pin.sym} 640 -710 0 1 {name=l22 sig_type=std_logic lab=rcn[7:0],xc}
+T {9 units, s3 sits 0.03 to 0.06 V above the sinks' saturation voltage at every corner} 580 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -480 0 0 {name=MNBC
 l=2u
 w=10u
@@ -110,7 +110,7 @@ C {lab_pin.sym} 940 -1000 0 0 {name=l28 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 980 -970 0 1 {name=l29 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 980 -1000 0 1 {name=l30 sig_type=std_logic lab=vdd}
 T {PMOS cascode replica} 900 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 -844.0 0 0 {name=RP[10:0]
+C {sg13g2_pr/rppd.sym} 960 -844.0 0 0 {name=RP[6:0]
 w=1e-6
 l=7.5e-6
 model=rppd
@@ -118,9 +118,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 960 -874.0 0 1 {name=l31 sig_type=std_logic lab=yp,rcp[9:0]}
-C {lab_pin.sym} 960 -814.0 0 1 {name=l32 sig_type=std_logic lab=rcp[9:0],vcp}
-T {11 units, about 0.22 V across the top mirror} 900 -794.0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 -874.0 0 1 {name=l31 sig_type=std_logic lab=yp,rcp[5:0]}
+C {lab_pin.sym} 960 -814.0 0 1 {name=l32 sig_type=std_logic lab=rcp[5:0],vcp}
+T {7 units, about 0.23 V across the top mirror at typical} 900 -794.0 0 0 0.2 0.2 {}
 T {INPUT PAIR} 1440.0 -1143.0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1000 0 0 {name=MT[15:0]
 l=4u
@@ -135,9 +135,9 @@ C {lab_pin.sym} 1620 -970 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1620 -1000 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {tail, 16 units, 160 uA} 1540 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440.0 -740 0 0 {name=M1
-l=4u
-w=400u
-ng=40
+l=2u
+w=200u
+ng=20
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -145,11 +145,11 @@ C {lab_pin.sym} 1460.0 -770 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1420.0 -740 0 0 {name=l38 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1460.0 -710 0 1 {name=l39 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1460.0 -740 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {weak inversion for gain and noise, 10 um fingers} 1380.0 -690 0 0 0.2 0.2 {}
+T {moderate inversion, 20 fingers of 10 um, area set by flicker noise at 100 kHz} 1380.0 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760.0 -740 0 0 {name=M2
-l=4u
-w=400u
-ng=40
+l=2u
+w=200u
+ng=20
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1780.0 -770 0 1 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1740.0 -740 0 0 {name=l42 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1780.0 -710 0 1 {name=l43 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1780.0 -740 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {well at vdd lifts the tail, 1600 um2 for flicker} 1700.0 -690 0 0 0.2 0.2 {}
+T {well at vdd lifts the tail by the body effect} 1700.0 -690 0 0 0.2 0.2 {}
 T {FOLDED CASCODE} 2240 -1143.0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -1000 0 0 {name=M9
 l=4u
@@ -184,8 +184,8 @@ C {lab_pin.sym} 2580 -970 0 1 {name=l51 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 2580 -1000 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -740 0 0 {name=M11
 l=1u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -193,11 +193,11 @@ C {lab_pin.sym} 2260 -770 0 1 {name=l53 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2220 -740 0 0 {name=l54 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2260 -710 0 1 {name=l55 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2260 -740 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {PMOS cascodes} 2180 -690 0 0 0.2 0.2 {}
+T {PMOS cascodes, wide for a low saturation voltage at 125 C} 2180 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -740 0 0 {name=M12
 l=1u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -206,9 +206,9 @@ C {lab_pin.sym} 2540 -740 0 0 {name=l58 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 2580 -710 0 1 {name=l59 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2580 -740 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -480 0 0 {name=M3C
-l=6u
-w=120u
-ng=12
+l=8u
+w=160u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -216,11 +216,11 @@ C {lab_pin.sym} 2260 -510 0 1 {name=l61 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2220 -480 0 0 {name=l62 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2260 -450 0 1 {name=l63 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 2260 -480 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {NMOS cascodes, 6 um long for ro at 125 C} 2180 -430 0 0 0.2 0.2 {}
+T {NMOS cascodes, 8 um long for ro at 125 C} 2180 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -480 0 0 {name=M4C
-l=6u
-w=120u
-ng=12
+l=8u
+w=160u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -265,9 +265,9 @@ C {lab_pin.sym} 3220 -970 0 1 {name=l79 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3220 -1000 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {load, 20 units, 200 uA} 3140 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -480 0 0 {name=M6
-l=2u
-w=120u
-ng=12
+l=3u
+w=240u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 3220 -510 0 1 {name=l81 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3180 -480 0 0 {name=l82 sig_type=std_logic lab=g6}
 C {lab_pin.sym} 3220 -450 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 -480 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {L = 2 um and moderate inversion, so it stays saturated at out = 0.2 V when slow and hot} 3140 -430 0 0 0.2 0.2 {}
+T {wide, so it stays saturated at out = 0.2 V when hot, and 3 um long for ro} 3140 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3520 -792.0 0 0 {name=CC
 model=cap_cmim
 w=27u
@@ -284,7 +284,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 3520 -822.0 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3520 -762.0 0 1 {name=l86 sig_type=std_logic lab=cz}
-T {Cc about 1.1 pF, GBW near 125 MHz at gain 100} 3460 -742.0 0 0 0.2 0.2 {}
+T {Cc about 1.1 pF, GBW near 135 MHz at gain 100} 3460 -742.0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3520 -532.0 0 0 {name=RZ
 w=1e-6
 l=7.5e-6
@@ -298,8 +298,8 @@ C {lab_pin.sym} 3520 -502.0 0 1 {name=l88 sig_type=std_logic lab=d2}
 T {nulling resistor, one matched unit} 3460 -482.0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -740 0 0 {name=MF
 l=4u
-w=80u
-ng=8
+w=10u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 4220 -770 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4180 -740 0 0 {name=l102 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 4220 -710 0 1 {name=l103 sig_type=std_logic lab=g6}
 C {lab_pin.sym} 4220 -740 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {level shift, d2 sits one VGS above g6 so the NMOS cascodes keep room at 125 C} 4140 -690 0 0 0.2 0.2 {}
+T {level shift, narrow so that d2 keeps the NMOS cascodes saturated at ff and 125 C} 4140 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -480 0 0 {name=MFS
 l=8u
 w=20u

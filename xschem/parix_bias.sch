@@ -291,53 +291,33 @@ C {lab_pin.sym} 1200 850 0 0 {name=l86 sig_type=std_logic lab=vdd}
 T {pulls pg down until Q1 conducts} 1150 900 0 0 0.15 0.15 {}
 
 T {CONSTANT-GM BRANCH} 0 1090 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1200 0 0 {name=MPG1
-l=2u
-w=4u
-ng=1
+T {The PMOS core runs in weak inversion, so its current is Vt ln 4 / R, PTAT over rppd. That roughly holds the gm of the amplifier's input pair} 0 1130 0 0 0.2 0.2 {}
+T {over temperature and keeps iamp within 6.5 to 13.6 uA. A strong-inversion core rose to 17 uA at ff, 125 C and 1.14 V and took the amplifier's headroom.} 0 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1250 0 0 {name=MPG2
+l=4u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 80 1170 0 0 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 40 1200 0 0 {name=l88 sig_type=std_logic lab=pgm}
-C {lab_pin.sym} 80 1230 0 0 {name=l89 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 80 1200 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1200 0 0 {name=MPG2
-l=2u
-w=4u
-ng=1
+C {lab_pin.sym} 80 1220 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 1250 0 0 {name=l88 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 80 1280 0 0 {name=l89 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 80 1250 0 0 {name=l90 sig_type=std_logic lab=vdd}
+T {diode, the amplifier's 40/4 PMOS unit} 30 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1250 0 0 {name=MPG1[3:0]
+l=4u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 360 1170 0 0 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 1200 0 0 {name=l92 sig_type=std_logic lab=pgm}
-C {lab_pin.sym} 360 1230 0 0 {name=l93 sig_type=std_logic lab=pgm}
-C {lab_pin.sym} 360 1200 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1200 0 0 {name=MNG1
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 0 {name=l95 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 600 1200 0 0 {name=l96 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 640 1230 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 1200 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {unit 2/2} 590 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MNG2[3:0]
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 0 {name=l99 sig_type=std_logic lab=pgm}
-C {lab_pin.sym} 880 1200 0 0 {name=l100 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 920 1230 0 0 {name=l101 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 920 1200 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {four units, K = 4} 870 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1180 1200 0 0 {name=RS[16:0]
+C {lab_pin.sym} 360 1220 0 0 {name=l91 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 320 1250 0 0 {name=l92 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 360 1280 0 0 {name=l93 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 360 1250 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {four units, K = 4, well at vdd} 310 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 620 1250 0 0 {name=RS[11:0]
 w=1e-6
 l=7.5e-6
 model=rppd
@@ -345,21 +325,45 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1180 1170 0 0 {name=l103 sig_type=std_logic lab=rs,rsc[15:0]}
-C {lab_pin.sym} 1180 1230 0 0 {name=l104 sig_type=std_logic lab=rsc[15:0],vss}
-T {17 units set gm = 2/R} 1150 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=MNAMP[3:0]
-l=2u
+C {lab_pin.sym} 620 1220 0 0 {name=l103 sig_type=std_logic lab=vdd,rsc[10:0]}
+C {lab_pin.sym} 620 1280 0 0 {name=l104 sig_type=std_logic lab=rsc[10:0],rs}
+T {12 units, 2.4 uA at typical} 590 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=MNG1
+l=8u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1480 1170 0 0 {name=l105 sig_type=std_logic lab=iamp}
-C {lab_pin.sym} 1440 1200 0 0 {name=l106 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 1480 1230 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 1200 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {iamp, four units} 1430 1250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 1220 0 0 {name=l95 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 880 1250 0 0 {name=l96 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 920 1280 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1250 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {unit 2/8, long so the mirror ratio holds at 125 C} 870 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1250 0 0 {name=MNG2
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1200 1220 0 0 {name=l99 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 1160 1250 0 0 {name=l100 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1200 1280 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 1250 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {one unit} 1150 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1250 0 0 {name=MNAMP[3:0]
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 1220 0 0 {name=l105 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 1440 1250 0 0 {name=l106 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1480 1280 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 1250 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {iamp, four units} 1430 1300 0 0 0.15 0.15 {}
 
 T {CONSTANT-GM START-UP} 0 1440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 1550 0 0 {name=MPSU
@@ -375,7 +379,7 @@ C {lab_pin.sym} 80 1580 0 0 {name=l111 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 80 1550 0 0 {name=l112 sig_type=std_logic lab=vdd}
 T {weak pull-up} 30 1600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1550 0 0 {name=MNSS
-l=1u
+l=8u
 w=2u
 ng=1
 m=1
@@ -385,7 +389,7 @@ C {lab_pin.sym} 360 1520 0 0 {name=l113 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 320 1550 0 0 {name=l114 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 360 1580 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1550 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {off while ng is low} 310 1600 0 0 0.15 0.15 {}
+T {off while ng is low, the core's NMOS unit} 310 1600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1550 0 0 {name=MNSI
 l=1u
 w=0.5u
