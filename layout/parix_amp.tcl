@@ -6,19 +6,19 @@ set finger_width 10
 set source_unit {l 4 fingers 4}          ;# MD MBN MBC MT[*] M7[*]
 set tail_units 16
 set load_units 20
-set pair {l 4 fingers 40}                ;# M1 and M2 each
+set pair {w 5 l 2 fingers 40}            ;# M1 and M2 each
 set top_mirror {l 4 fingers 8}           ;# M9 and M10 each
-set top_cascode {l 1 fingers 2}          ;# M11 and M12 each
+set top_cascode {l 1 fingers 4}          ;# M11 and M12 each
 set top_replica {w 5 l 1 fingers 1}      ;# MPBP
-set bottom_cascode {l 6 fingers 12}      ;# M3C and M4C each
+set bottom_cascode {l 8 fingers 16}      ;# M3C and M4C each
 set sink_unit {l 8 fingers 2}            ;# MNBN MNBP MFS M3[*] M4[*]
 set sink_units 10                        ;# M3 and M4 each
-set output {l 2 fingers 12}              ;# M6
-set follower {l 4 fingers 8}             ;# MF
+set output {l 3 fingers 24}              ;# M6
+set follower {l 4 fingers 1}             ;# MF
 set bottom_replica {l 2 fingers 1}       ;# MNBC
 set resistor {w 1 l 7.5}                 ;# RC RP RZ unit
-set rc_units 10
-set rp_units 11
+set rc_units 9
+set rp_units 7
 set cc_side 27
 
 # Unit arrays
@@ -123,8 +123,8 @@ proc run_segment {type l source drain gate fingers {w ""}} {
     return [segment $type $l $strips $gates $w]
 }
 
-proc dummy_segment {type l rail fingers} {
-    return [segment $type $l [lrepeat [expr {$fingers + 1}] $rail] [lrepeat $fingers $rail]]
+proc dummy_segment {type l rail fingers {w ""}} {
+    return [segment $type $l [lrepeat [expr {$fingers + 1}] $rail] [lrepeat $fingers $rail] $w]
 }
 
 # ABBA order of count units of each of two kinds
@@ -663,6 +663,7 @@ if {$pair_fingers % 4 || $half % 2} {
     error "the pair rows need a multiple of 8 fingers for each device, not $pair_fingers"
 }
 set l [dict get $pair l]
+set w [dict get $pair w]
 foreach row {0 1} {
     set drains {}
     for {set index 0} {$index < $half} {incr index} {
@@ -675,7 +676,7 @@ foreach row {0 1} {
         lappend strips $drain tail
         lappend gates $gate $gate
     }
-    set segments [list [dummy_segment p $l vdd $pair_dummies] [segment p $l $strips $gates] [dummy_segment p $l vdd $pair_dummies]]
+    set segments [list [dummy_segment p $l vdd $pair_dummies $w] [segment p $l $strips $gates $w] [dummy_segment p $l vdd $pair_dummies $w]]
     draw_row pair$row p $base $segments {vdd s3 tail s4} {inp}
     set base [next_base pair$row]
 }
