@@ -115,3 +115,34 @@ Later cases
      - Row startup (fast ramp) and our own rows startup_slow_ramp and
        startup_operating_point, at every corner; block rows bias_settle,
        bias_settle_slow and bias_currents for parix_bias alone.
+   * - R10
+     - The amplifier lost its loop gain at ff, 1.14 V and 125 °C, a corner
+       that CI did not visit. The strong-inversion constant-gm core gave
+       17.1 µA there, the folded node rose under the tail and the input pair
+       left saturation. Loop gain at DC was 20.8 dB and the closed-loop gain
+       93.9.
+     - Serious
+     - fast_hot_low is a fifth corner of every row. The iamp core runs in
+       weak inversion (PTAT current over rppd), and the follower, cascode
+       bias strings and cascodes were resized.
+     - Our own row loop_gain_dc and every locked row at all five corners;
+       block rows amp_a0, amp_swing and bias_currents at fast_hot_low.
+   * - R12
+     - The loop bench simulated a hand copy of parix_afe, which could drift
+       from the channel once the core was extracted.
+     - Serious
+     - parix_afe has the divider's tap (fbn) as a port of its own, and the
+       loop bench breaks the loop between fbn and inn of the channel's own
+       netlist. The loop and noise measures live in benches/measure, shared
+       with their test cases.
+     - Rows bandwidth, phase_margin and loop_gain_dc on the channel's
+       netlist; known-answer cases loop_two_pole (ideal two-pole loop,
+       crossover and phase margin in closed form), loop_no_crossing,
+       noise_resistor (4kTR of 10 kΩ) and noise_no_source, run by ``make
+       check``.
+   * - R15
+     - CI time grows with the fifth corner and the extraction.
+     - Minor
+     - The extracted netlists carry capacitance only, and the calibration
+       transient stays short.
+     - CI wall time and the CPU time of each bench, recorded in the README.

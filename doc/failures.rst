@@ -139,3 +139,67 @@ which is also the physical state at power-up. A calibration run at slow gives
 the same code and offset to 1 µV and takes 55 s of CPU instead of 75 s (the
 deck of ``signoff sim signoff/parix.toml cal --corner slow`` run by ngspice
 with and without ``uic``, schematic).
+
+Loop gain lost at fast, 125 °C and 1.14 V
+-----------------------------------------
+
+At the fast_hot_low corner the loop gain at DC was 20.8 dB against 40 dB, so
+the closed-loop gain fell to 93.9 (``signoff sim signoff/parix.toml loop
+--corner fast_hot_low``, schematic). The amplifier alone gave 70.6 dB of
+open-loop gain and lost 2.7% of its slope at 0.2 V. The constant-gm core ran
+in strong inversion, so iamp rose to 17.1 µA at this corner. The cascode bias
+strings then lifted s3 to 0.354 V under a tail at 0.561 V, which pushed the
+input pair out of saturation, and the level-shift follower kept only 0.11 V of
+gate-source voltage, which left the output-side NMOS cascode in triode.
+
+Fix: the iamp core is a PMOS beta multiplier in weak inversion, whose current
+Vt·ln 4/R is PTAT over rppd (6.5 to 13.6 µA over the five corners). The
+follower is narrower, the cascode bias strings are shorter, the cascodes are
+longer, and the PMOS cascodes and the output device are wider. The input pair
+shrank from 400/4 µm to 200/2 µm. The loop gain at DC is now 45.1 dB at
+fast_hot_low, and the amplifier gives 83.0 dB with 1.0% slope loss
+(``signoff sim signoff/parix_blocks.toml amp --corner fast_hot_low``,
+schematic).
+
+The divider lost its implants once the amplifier was drawn
+----------------------------------------------------------
+
+When parix_amp joined the layout script, parix_fb failed DRC with 104 pSD.a
+and 210 EXTB.c errors, and LVS found no rppd in it. Both blocks used the same
+generated rppd cell, and Magic leaves out a device cell's pSD when it writes
+that cell into a second GDS in the same run. Fix: each block generates its own
+devices under its own holder names (``signoff run signoff/parix_core.toml``).
+
+An empty divider from a stale build
+-----------------------------------
+
+The divider's extraction once held no resistors, so inn floated and the
+feedback gain read 1394. The Magic run had failed and left GDS files newer
+than the scripts, so the next ``make layout`` did nothing and never added
+EXTBlock. Magic also exits with status 0 after an uncaught Tcl error, at its
+prompt. Fix: Magic writes to build/layout/magic, only the EXTBlock step writes
+build/layout/CELL.gds, both are removed before each run, and the script
+catches its own errors and exits 1.
+
+Layout rule faults met while drawing
+------------------------------------
+
+- Tap rings failed Cnt.b at their corners (0.14 µm against 0.18). The side
+  strips start their contacts 0.2 µm from their ends.
+- The DAC's small switches drew M2.b and M2.d errors with the generator's
+  vias, and without them the bare gate pads failed M1.d. The vias are off, and
+  each pad gets a 0.6 × 0.16 µm metal1 patch.
+- The first LVS of the amplifier refused its schematic, which still held the
+  estimated wire loads (ideal elements to LVS). The drawn cells carry none.
+- A two-row common centroid needs an even number of drain strips in each half
+  row. The amplifier's pair of 20 fingers of 10 µm could not be placed so, and
+  is 40 fingers of 5 µm in both the schematic and the layout.
+
+Extracted wiring reads high on gates
+------------------------------------
+
+Magic's extraction for this kit counts every gate area as field poly as well
+(about 0.087 fF/µm² and the perimeter term), on top of the model's own gate
+capacitance. The amplifier's ib node gets 859 fF to vdd and inn 198 fF, so
+the wiring figure of parix_amp is pessimistic. No fix is made, since every row
+holds on this extraction.
