@@ -1,4 +1,4 @@
-Parix channel start-up: bias currents and gate bias after a fast and a slow supply ramp
+Parix channel start-up: bias currents, gate bias and references after a fast and a slow supply ramp
 
 .include ../spice/parix_channel.sp
 
@@ -32,8 +32,12 @@ xfast fast startup_channel
 xslow slow startup_channel
 
 .save v(xfast.xafe.vg) v(xslow.xafe.vg) v(xfast.rf)
-+ @n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids] @n.xslow.xafe.xamp.xmd.nsg13_lv_pmos[ids]
-+ @n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids] @n.xslow.xafe.xbias.xmngb.nsg13_lv_nmos[ids]
++ v(xfast.ret) v(xslow.ret) v(xfast.xafe.vcmp) v(xslow.xafe.vcmp)
++ @n.xfast.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] @n.xfast.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
++ @n.xfast.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] @n.xfast.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
++ @n.xslow.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] @n.xslow.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
++ @n.xslow.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] @n.xslow.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
++ @n.xfast.xafe.xbias.xmngbc.nsg13_lv_nmos[ids] @n.xslow.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]
 + @n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids] @n.xslow.xafe.xbias.xmndac.nsg13_lv_nmos[ids]
 + @n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids] @n.xslow.xafe.xbias.xmnd.nsg13_lv_nmos[ids]
 
@@ -48,24 +52,28 @@ set num_threads=1
 * identical, so the fast copy gives the band for both.
 op
 let alive = 0
-let alive = @n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids] gt 1e-6
+let alive = @n.xfast.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] gt 0.25e-6
 if alive eq 0
   alter vslow dc = $&supply
   op
 end
 
-* The amplifier current is read in its diode, since the bias block's own iamp and iref
-* devices have bus names that cannot be probed. The iref pair copies the xmnd leg.
-let iamp_ua = 1e6*@n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids]
-let igb_ua = 1e6*@n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids]
+* The amplifier current is read in the four iamp units of the bias block, and igb in
+* the cascode of its composite output. The iref pair copies the xmnd leg.
+let iamp = @n.xfast.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
+let iamp = iamp + @n.xfast.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
+let iamp_ua = 1e6*iamp
+let igb_ua = 1e6*@n.xfast.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]
 let idac_ua = 1e6*@n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]
 let iref_leg_ua = 1e6*@n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids]
 let vth = @n.xfast.xafe.xdet.xmd.nsg13_lv_nmos[vth]
 let vov_mv = 1000*(v(xfast.xafe.vg) - v(xfast.rf) - vth)
-print iamp_ua igb_ua idac_ua iref_leg_ua vth vov_mv
+let ret_mv = 1000*v(xfast.ret)
+let vcmp_v = v(xfast.xafe.vcmp)
+print iamp_ua igb_ua idac_ua iref_leg_ua vth vov_mv ret_mv vcmp_v
 
-* The design values are 10 uA for iamp, 5 uA for igb, idac and the iref leg, and
-* 200 mV of overdrive, so a dead or half-started loop shows here.
+* The design values are 10 uA for iamp, 5 uA for igb, idac and the iref leg, 200 mV of
+* overdrive, 20 mV on ret and 0.7 V on vcmp, so a dead or half-started loop shows here.
 let op_err_pct = 100*abs(iamp_ua/10 - 1)
 if 100*abs(igb_ua/5 - 1) gt op_err_pct
   let op_err_pct = 100*abs(igb_ua/5 - 1)
@@ -79,18 +87,27 @@ end
 if 100*abs(vov_mv/200 - 1) gt op_err_pct
   let op_err_pct = 100*abs(vov_mv/200 - 1)
 end
+if 100*abs(ret_mv/20 - 1) gt op_err_pct
+  let op_err_pct = 100*abs(ret_mv/20 - 1)
+end
+if 100*abs(vcmp_v/0.7 - 1) gt op_err_pct
+  let op_err_pct = 100*abs(vcmp_v/0.7 - 1)
+end
 print op_err_pct
 
-let op_amp = @n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids]
-let op_gb = @n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids]
+set op_amp = $&iamp
+let op_gb = @n.xfast.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]
 let op_dac = @n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]
 let op_leg = @n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids]
 let op_vg = v(xfast.xafe.vg)
-set op_amp = $&op_amp
+let op_ret = v(xfast.ret)
+let op_vcmp = v(xfast.xafe.vcmp)
 set op_gb = $&op_gb
 set op_dac = $&op_dac
 set op_leg = $&op_leg
 set op_vg = $&op_vg
+set op_ret = $&op_ret
+set op_vcmp = $&op_vcmp
 
 * START-UP
 * Every node starts at zero. A quantity is settled once it stays within 1 % of its
@@ -98,16 +115,24 @@ set op_vg = $&op_vg
 * A 0.5 us step stops at slow_cold near 0.89 ms with a vanishing step in the slow copy's
 * npn13G2, so the step is held to 0.2 us.
 tran 0.2u 1.05m 0 0.2u uic
-let late_fast = (abs(@n.xfast.xafe.xamp.xmd.nsg13_lv_pmos[ids]/$op_amp - 1) gt 0.01)
-let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmngb.nsg13_lv_nmos[ids]/$op_gb - 1) gt 0.01)
+let iamp_fast = @n.xfast.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
+let iamp_fast = iamp_fast + @n.xfast.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
+let iamp_slow = @n.xslow.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] + @n.xslow.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
+let iamp_slow = iamp_slow + @n.xslow.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] + @n.xslow.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
+let late_fast = (abs(iamp_fast/$op_amp - 1) gt 0.01)
+let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]/$op_gb - 1) gt 0.01)
 let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]/$op_dac - 1) gt 0.01)
 let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids]/$op_leg - 1) gt 0.01)
 let late_fast = late_fast + (abs(v(xfast.xafe.vg)/$op_vg - 1) gt 0.01)
-let late_slow = (abs(@n.xslow.xafe.xamp.xmd.nsg13_lv_pmos[ids]/$op_amp - 1) gt 0.01)
-let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmngb.nsg13_lv_nmos[ids]/$op_gb - 1) gt 0.01)
+let late_fast = late_fast + (abs(v(xfast.ret)/$op_ret - 1) gt 0.01)
+let late_fast = late_fast + (abs(v(xfast.xafe.vcmp)/$op_vcmp - 1) gt 0.01)
+let late_slow = (abs(iamp_slow/$op_amp - 1) gt 0.01)
+let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]/$op_gb - 1) gt 0.01)
 let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmndac.nsg13_lv_nmos[ids]/$op_dac - 1) gt 0.01)
 let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmnd.nsg13_lv_nmos[ids]/$op_leg - 1) gt 0.01)
 let late_slow = late_slow + (abs(v(xslow.xafe.vg)/$op_vg - 1) gt 0.01)
+let late_slow = late_slow + (abs(v(xslow.ret)/$op_ret - 1) gt 0.01)
+let late_slow = late_slow + (abs(v(xslow.xafe.vcmp)/$op_vcmp - 1) gt 0.01)
 let settle_us = 1e6*(vecmax(time*(late_fast gt 0)) - 2u)
 let settle_slow_us = 1e6*(vecmax(time*(late_slow gt 0)) - 1m)
 if settle_us lt 0

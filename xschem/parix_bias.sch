@@ -17,7 +17,7 @@ T {Every resistor is the matched rppd unit (w 1u, l 7.5u, b 0), so I*R of the fl
 T {FLAT I*R CORE} 0 -310 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=MPA
 l=2u
-w=4u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -26,10 +26,10 @@ C {lab_pin.sym} 80 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 40 -200 0 0 {name=l2 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 80 -170 0 0 {name=l3 sig_type=std_logic lab=a}
 C {lab_pin.sym} 80 -200 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {4/2, VSD sat 0.2 V under a 0.8 V VBE at 1.14 V} 30 -150 0 0 0.15 0.15 {}
+T {12/2, wide so that pg stays above the loop tail at 1.06 V, slow and cold} 30 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 0 {name=MPB
 l=2u
-w=4u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -41,7 +41,7 @@ C {lab_pin.sym} 360 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {matched to MPA} 310 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -200 0 0 {name=MPN
 l=2u
-w=4u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -140,7 +140,7 @@ C {lab_pin.sym} 360 180 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 360 150 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 150 0 0 {name=MO3
 l=2u
-w=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -152,7 +152,7 @@ C {lab_pin.sym} 640 150 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {density of MPA, so od sits at pg} 590 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 150 0 0 {name=MO4
 l=2u
-w=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -196,18 +196,6 @@ C {lab_pin.sym} 40 500 0 0 {name=l52 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 80 530 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 500 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {unit 2/4, long for output resistance} 30 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 500 0 0 {name=MNGB
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 360 470 0 0 {name=l55 sig_type=std_logic lab=igb}
-C {lab_pin.sym} 320 500 0 0 {name=l56 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 360 530 0 0 {name=l57 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 500 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {igb, one unit} 310 550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 500 0 0 {name=MNDAC
 l=4u
 w=2u
@@ -233,6 +221,81 @@ C {lab_pin.sym} 920 530 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 500 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {iref, two units} 870 550 0 0 0.15 0.15 {}
 
+T {LADDER CURRENT} 1150 370 0 0 0.3 0.3 {}
+T {igb is a flat share from MPLF plus a PTAT share from MPP, so the ladder voltage rises with temperature and makes up most of the VGS - Vth that the replica loses. idac and iref stay flat.} 1150 400 0 0 0.2 0.2 {}
+T {Each igb mirror device is a long NMOS under a wide one on the same gate. Both long devices then sit at the same small VDS, so igb follows neither the supply nor the ladder load.} 1150 425 0 0 0.2 0.2 {}
+T {About 0.05 mV/K of overdrive is left falling on purpose, since the responsivity at a fixed overdrive also falls with temperature.} 1150 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 540 0 0 {name=MPLF
+l=2u
+w=8.65u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1200 510 0 0 {name=l500 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 540 0 0 {name=l501 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1200 570 0 0 {name=l502 sig_type=std_logic lab=ngb}
+C {lab_pin.sym} 1200 540 0 0 {name=l503 sig_type=std_logic lab=vdd}
+T {0.72 of the flat unit} 1150 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 590 0 0 {name=MNLD
+l=16u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 560 0 0 {name=l504 sig_type=std_logic lab=ngs}
+C {lab_pin.sym} 1440 590 0 0 {name=l505 sig_type=std_logic lab=ngb}
+C {lab_pin.sym} 1480 620 0 0 {name=l506 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 590 0 0 {name=l507 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 510 0 0 {name=MNLDC
+l=4u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 480 0 0 {name=l508 sig_type=std_logic lab=ngb}
+C {lab_pin.sym} 1440 510 0 0 {name=l509 sig_type=std_logic lab=ngb}
+C {lab_pin.sym} 1480 540 0 0 {name=l510 sig_type=std_logic lab=ngs}
+C {lab_pin.sym} 1480 510 0 0 {name=l511 sig_type=std_logic lab=vss}
+T {composite diode, long 4/16 under wide 16/4} 1430 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 590 0 0 {name=MNGB
+l=16u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1760 560 0 0 {name=l512 sig_type=std_logic lab=igs}
+C {lab_pin.sym} 1720 590 0 0 {name=l513 sig_type=std_logic lab=ngb}
+C {lab_pin.sym} 1760 620 0 0 {name=l514 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1760 590 0 0 {name=l515 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 510 0 0 {name=MNGBC
+l=4u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1760 480 0 0 {name=l516 sig_type=std_logic lab=igb}
+C {lab_pin.sym} 1720 510 0 0 {name=l517 sig_type=std_logic lab=ngb}
+C {lab_pin.sym} 1760 540 0 0 {name=l518 sig_type=std_logic lab=igs}
+C {lab_pin.sym} 1760 510 0 0 {name=l519 sig_type=std_logic lab=vss}
+T {flat share of igb, copy of the diode} 1710 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 540 0 0 {name=MPP
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2040 510 0 0 {name=l600 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 540 0 0 {name=l601 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 2040 570 0 0 {name=l602 sig_type=std_logic lab=ngb}
+C {lab_pin.sym} 2040 540 0 0 {name=l603 sig_type=std_logic lab=vdd}
+T {PTAT share, 0.8 of the Q3 current in MPSD} 1990 640 0 0 0.15 0.15 {}
+
 T {FLAT START-UP} 0 740 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 60 850 0 0 {name=Q3
 model=npn13G2
@@ -244,8 +307,8 @@ C {lab_pin.sym} 80 880 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 850 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {copies the Q1 current} 30 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 850 0 0 {name=MPSD
-l=1u
-w=1u
+l=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -254,9 +317,10 @@ C {lab_pin.sym} 360 820 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 850 0 0 {name=l72 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 360 880 0 0 {name=l73 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 360 850 0 0 {name=l74 sig_type=std_logic lab=vdd}
+T {2.5/4, long, since MPP copies it into igb} 310 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 850 0 0 {name=MPSM
-l=1u
-w=1u
+l=4u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -348,17 +412,50 @@ m=1}
 C {lab_pin.sym} 1180 1170 0 0 {name=l103 sig_type=std_logic lab=rs,rsc[15:0]}
 C {lab_pin.sym} 1180 1230 0 0 {name=l104 sig_type=std_logic lab=rsc[15:0],vss}
 T {17 units set gm = 2/R} 1150 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=MNAMP[3:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=MNAMP0
 l=2u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1480 1170 0 0 {name=l105 sig_type=std_logic lab=iamp}
-C {lab_pin.sym} 1440 1200 0 0 {name=l106 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 1480 1230 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 1200 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 1170 0 0 {name=l526 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 1440 1200 0 0 {name=l527 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1480 1230 0 0 {name=l528 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 1200 0 0 {name=l529 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 1200 0 0 {name=MNAMP1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1760 1170 0 0 {name=l530 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 1720 1200 0 0 {name=l531 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1760 1230 0 0 {name=l532 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1760 1200 0 0 {name=l533 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1200 0 0 {name=MNAMP2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2040 1170 0 0 {name=l534 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 2000 1200 0 0 {name=l535 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 2040 1230 0 0 {name=l536 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2040 1200 0 0 {name=l537 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1200 0 0 {name=MNAMP3
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2320 1170 0 0 {name=l538 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 2280 1200 0 0 {name=l539 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 2320 1230 0 0 {name=l540 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1200 0 0 {name=l541 sig_type=std_logic lab=vss}
 T {iamp, four units} 1430 1250 0 0 0.15 0.15 {}
 
 T {CONSTANT-GM START-UP} 0 1440 0 0 0.3 0.3 {}
@@ -424,3 +521,10 @@ C {sg13g2_pr/cap_cpara.sym} 1460 1900 0 0 {name=CW6 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1460 1870 0 0 {name=l131 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1460 1930 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {b} 1430 1950 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1740 1900 0 0 {name=CW7
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {lab_pin.sym} 1740 1870 0 0 {name=l542 sig_type=std_logic lab=ngb}
+C {lab_pin.sym} 1740 1930 0 0 {name=l543 sig_type=std_logic lab=vss}
+T {ngb} 1710 1950 0 0 0.15 0.15 {}

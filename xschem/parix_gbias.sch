@@ -39,17 +39,17 @@ C {lab_pin.sym} 360 -300 0 0 {name=l6 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 400 -270 0 1 {name=l7 sig_type=std_logic lab=t7}
 C {lab_pin.sym} 400 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {ladder source, matched to MPD} 340 -250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RF[4:0]
-w=1e-6
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RF[15:0]
+w=0.5e-6
 l=150e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 700 -330 0 1 {name=l9 sig_type=std_logic lab=ib,rf[3:0]}
-C {lab_pin.sym} 700 -270 0 1 {name=l10 sig_type=std_logic lab=rf[3:0],pf}
-T {five 150 um strips, 200 k} 660 -250 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 -330 0 0 {name=l500 sig_type=std_logic lab=ib,rf[14:0]}
+C {lab_pin.sym} 700 -270 0 0 {name=l501 sig_type=std_logic lab=rf[14:0],pf}
+T {sixteen 0.5 um strips, 1.3 M} 660 -250 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 -300 0 0 {name=CF[7:0]
 model=cap_cmim
 w=30e-6
@@ -59,7 +59,121 @@ spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -270 0 1 {name=l12 sig_type=std_logic lab=pf}
 T {10.8 pF gate filter} 980 -250 0 0 0.15 0.15 {}
-T {The replica current returns into ret, so its noise is filtered at 75 kHz before it reaches the antenna return.} 0 -200 0 0 0.2 0.2 {}
+T {FAST START} 1340 -400 0 0 0.3 0.3 {}
+T {The supply ramp lifts tm through CT, and a small copy of ib discharges it. Until then a transmission gate shorts RF, so vg settles with the mirror instead of with the 14 us filter.} 1340 -570 0 0 0.2 0.2 {}
+T {tm rests at ground in DC, so the operating point search never sees the gate change state.} 1340 -545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=MBN
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1420 -330 0 0 {name=l502 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1380 -300 0 0 {name=l503 sig_type=std_logic lab=tmb}
+C {lab_pin.sym} 1420 -270 0 0 {name=l504 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 1420 -300 0 0 {name=l505 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -300 0 0 {name=MBP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1700 -330 0 0 {name=l506 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 1660 -300 0 0 {name=l507 sig_type=std_logic lab=tmn}
+C {lab_pin.sym} 1700 -270 0 0 {name=l508 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1700 -300 0 0 {name=l509 sig_type=std_logic lab=vdd}
+T {both halves, since ib sits mid-rail} 1370 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 -300 0 0 {name=CT[1:0]
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1960 -330 0 0 {name=l510 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1960 -270 0 0 {name=l511 sig_type=std_logic lab=tm}
+T {2.7 pF, lifts tm with the supply} 1920 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -300 0 0 {name=MTC
+l=8u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2260 -330 0 0 {name=l512 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -300 0 0 {name=l513 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2260 -270 0 0 {name=l514 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 2260 -300 0 0 {name=l515 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 -300 0 0 {name=MTD
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2540 -330 0 0 {name=l516 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 2500 -300 0 0 {name=l517 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 2540 -270 0 0 {name=l518 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2540 -300 0 0 {name=l519 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -300 0 0 {name=MTS
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 0 {name=l520 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 2780 -300 0 0 {name=l521 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 2820 -270 0 0 {name=l522 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -300 0 0 {name=l523 sig_type=std_logic lab=vss}
+T {small copy of ib discharges tm} 2210 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -300 0 0 {name=MTP
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 3100 -330 0 0 {name=l524 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3060 -300 0 0 {name=l525 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 3100 -270 0 0 {name=l526 sig_type=std_logic lab=tmn}
+C {lab_pin.sym} 3100 -300 0 0 {name=l527 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 -300 0 0 {name=MTN
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3380 -330 0 0 {name=l528 sig_type=std_logic lab=tmn}
+C {lab_pin.sym} 3340 -300 0 0 {name=l529 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 3380 -270 0 0 {name=l530 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3380 -300 0 0 {name=l531 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 -300 0 0 {name=MTP2
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 3660 -330 0 0 {name=l532 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3620 -300 0 0 {name=l533 sig_type=std_logic lab=tmn}
+C {lab_pin.sym} 3660 -270 0 0 {name=l534 sig_type=std_logic lab=tmb}
+C {lab_pin.sym} 3660 -300 0 0 {name=l535 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3920 -300 0 0 {name=MTN2
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3940 -330 0 0 {name=l536 sig_type=std_logic lab=tmb}
+C {lab_pin.sym} 3900 -300 0 0 {name=l537 sig_type=std_logic lab=tmn}
+C {lab_pin.sym} 3940 -270 0 0 {name=l538 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3940 -300 0 0 {name=l539 sig_type=std_logic lab=vss}
+T {timer buffer, so both halves switch at mid-supply} 3050 -250 0 0 0.15 0.15 {}
+T {The replica current returns into ret, so the mirror gate is filtered near 11 kHz to keep the bias noise off the antenna return.} 0 -200 0 0 0.2 0.2 {}
 T {LADDER} 0 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 60 0 0 0 {name=RL7[3:0]
 w=1e-6
@@ -582,3 +696,10 @@ spiceprefix=X}
 C {lab_pin.sym} 700 1570 0 1 {name=l177 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 700 1630 0 1 {name=l178 sig_type=std_logic lab=vss}
 T {pf} 660 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1020 1600 0 0 {name=CW4
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {lab_pin.sym} 1020 1570 0 0 {name=l540 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 1020 1630 0 0 {name=l541 sig_type=std_logic lab=vss}
+T {tm} 980 1650 0 0 0.15 0.15 {}

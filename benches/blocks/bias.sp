@@ -78,7 +78,7 @@ let igb_ua = 1e6*end_gb
 let idac_ua = 1e6*end_dac
 let iref_ua = 1e6*end_ref
 let supply_ua = -1e6*end_supply - iamp_ua - igb_ua - idac_ua - iref_ua
-let ir_mv = -100*end_gb/end_unit
+let ir_mv = -100*end_dac/end_unit
 print iamp_ua igb_ua idac_ua iref_ua supply_ua ir_mv
 
 * The design currents are 10, 5, 5 and 10 uA, so a dead or half-started loop shows here.
@@ -97,30 +97,43 @@ print op_worst_pct
 * FLAT I*R OVER TEMPERATURE
 * The temperature is moved inside the run, so every point shares the corner's
 * models. Each point is again a start-up transient, for the same reason as above.
+* idac carries the flat law. igb adds a PTAT share on purpose, so its law is
+* printed beside it and judged by the overdrive of the gate bias bench.
 option temp=27
 tran 0.1u 50u 0 0.2u uic
+meas tran dac_27 find i(vfdac) at=50u
 meas tran gb_27 find i(vfgb) at=50u
 meas tran unit_27 find i(vunit) at=50u
-let ratio = gb_27/unit_27
+let ratio = dac_27/unit_27
 set ir_27 = $&ratio
+let ratio = gb_27/unit_27
+set gb_ir_27 = $&ratio
 option temp=-40
 tran 0.1u 50u 0 0.2u uic
+meas tran dac_cold find i(vfdac) at=50u
 meas tran gb_cold find i(vfgb) at=50u
 meas tran unit_cold find i(vunit) at=50u
-let ratio = gb_cold/unit_cold
+let ratio = dac_cold/unit_cold
 set ir_cold = $&ratio
+let ratio = gb_cold/unit_cold
+set gb_ir_cold = $&ratio
 option temp=125
 tran 0.1u 50u 0 0.2u uic
+meas tran dac_hot find i(vfdac) at=50u
 meas tran gb_hot find i(vfgb) at=50u
 meas tran unit_hot find i(vunit) at=50u
-let ratio = gb_hot/unit_hot
+let ratio = dac_hot/unit_hot
 set ir_hot = $&ratio
+let ratio = gb_hot/unit_hot
+set gb_ir_hot = $&ratio
 let cold_pct = 100*($ir_cold/$ir_27 - 1)
 let hot_pct = 100*($ir_hot/$ir_27 - 1)
 let ir_flat_pct = abs(cold_pct)
 if abs(hot_pct) > ir_flat_pct
   let ir_flat_pct = abs(hot_pct)
 end
-print cold_pct hot_pct ir_flat_pct
+let gb_cold_pct = 100*($gb_ir_cold/$gb_ir_27 - 1)
+let gb_hot_pct = 100*($gb_ir_hot/$gb_ir_27 - 1)
+print cold_pct hot_pct ir_flat_pct gb_cold_pct gb_hot_pct
 .endc
 .end
