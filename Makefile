@@ -79,9 +79,21 @@ doc/layout_%.png: build/layout/%.gds layout/render.py
 channel: netlists sar
 	signoff sim signoff/parix.toml channel --corner typical
 
-# The pending list is printed whatever the verdict, and the verdict is kept.
+# The configurations run side by side, since the short ones then fill the
+# cores that the channel's last runs leave idle. Each report is printed whole,
+# in order; a run that leaves no exit status counts as failed. The pending list
+# is printed whatever the verdict, and the verdict is kept.
 check: netlists sar tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@rm -rf build/check && mkdir -p build/check; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/check/$$name.log; \
+	    [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || { echo "== $$config did not pass"; status=1; }; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 tests:

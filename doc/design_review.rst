@@ -57,8 +57,9 @@ Findings
        into ±½ LSB.
      - Rows offset_trimmed (20 samples, both signs), offset_trimmed_corners
        and offset_trimmed_stretch; our own row offset_code_edge, whose
-       starting offsets of 3.93 and 3.97 mV sit either side of the typical
-       edge between codes 40 and 41.
+       starting offsets of 3.779 and 3.819 mV sit either side of the
+       typical edge between codes 40 and 41 (placed with the cal bench at
+       typical on the extracted core).
    * - R5
      - The channel run did not fit its transient, and a uniform fine step
        would have cost about 4.5 CPU minutes a run.
@@ -75,8 +76,13 @@ Findings
      - Minor
      - Replica of 4 to 8 detector-sized units; a responsivity record over 20
        fixed seeds at codes 0 and 4.
-     - Not built yet, and listed as pending (replica_record): the record is a
-       make target that comes with the model.
+     - Replica record, ``make replica-record``: the channel's responsivity
+       at typical over the 20 fixed mismatch seeds, extracted core with the
+       other cells on their schematics. Sigma over mean is 7.3% at code 0
+       (309.1 kV/W mean, 258.7 to 349.5) and 8.8% at code 4 (132.4 kV/W
+       mean, 110.1 to 153.3). A threshold error would spread code 0 about
+       five times as much as code 4, so this suggests that the replica's
+       threshold is not the main term of the spread.
    * - R7
      - The gain budget had no open-loop gain line.
      - Minor
@@ -127,6 +133,22 @@ Later cases
        bias strings and cascodes were resized.
      - Our own row loop_gain_dc and every locked row at all five corners;
        block rows amp_a0, amp_swing and bias_currents at fast_hot_low.
+   * - R11
+     - The overdrive that Parix exists to hold moved by -16% to +14% over
+       corners: gbias_overdrive at code 4 read 168.1 mV (slow), 227.0 mV
+       (fast) and 213.1 mV (slow_cold) against 192 to 208 mV. The ladder
+       current was flat, while the replica's VGS - Vth at a fixed current
+       moves with the process and the temperature.
+     - Serious
+     - igb is a flat share plus a PTAT share (0.8 of the core's Q3 current),
+       so the ladder voltage rises with temperature and makes up most of the
+       overdrive that the replica loses; it is taken from a composite (long
+       under wide) output so that it follows neither the supply nor the
+       ladder load. 2.5 ladder units make up the replica's error at typical.
+     - Block row gbias_overdrive at all five corners: 195.3 (typical),
+       194.0 (slow), 205.2 (fast), 200.8 (slow_cold) and 199.8 mV
+       (fast_hot_low), ``signoff sim signoff/parix_blocks.toml gbias``,
+       schematic; the responsivity rows and both flatness goals.
    * - R12
      - The loop bench simulated a hand copy of parix_afe, which could drift
        from the channel once the core was extracted.
@@ -140,9 +162,41 @@ Later cases
        crossover and phase margin in closed form), loop_no_crossing,
        noise_resistor (4kTR of 10 kΩ) and noise_no_source, run by ``make
        check``.
+   * - R13
+     - ret noise at 100 kHz was 8.0 to 9.7 nV/√Hz against 5 (refs_noise).
+       The string's own thermal noise was about 4.9 nV/√Hz, and the bias
+       transistors added about 7.7 nV/√Hz through the mirror's gate.
+     - Minor
+     - Each mirror unit of parix_refs drops 0.15 V on its own source
+       resistor, the mirror gate is filtered near 6 kHz (1.3 MΩ of rppd,
+       21.6 pF to vdd), and the string's bottom resistor is a fifth plus a
+       seventh of a unit. A transmission gate shorts the filter resistor
+       during the supply ramp, so ret settles with the core and not with the
+       28 µs filter; parix_gbias got the same filter and fast start.
+     - Block row refs_noise at all five corners: 3.84 (typical), 4.52
+       (slow), 3.35 (fast), 3.49 (slow_cold) and 4.30 nV/√Hz
+       (fast_hot_low), ``signoff sim signoff/parix_blocks.toml refs``,
+       schematic.
+   * - R14
+     - vcmp was still settling when calibration started (0.6813 V over 22
+       to 25 µs, 0.6901 V from 40 µs at typical), and the start-up rows
+       judged only the bias currents and vg.
+     - Minor
+     - The start-up bench watches ret and vcmp beside the bias currents and
+       vg, each within 1% of its final value, and the operating-point error
+       also compares ret with 20 mV and vcmp with 0.7 V. With the fast-start
+       gates both settle before cal rises at 22 µs.
+     - Rows startup and startup_slow_ramp and our own row
+       startup_operating_point at all five corners (bench startup).
    * - R15
-     - CI time grows with the fifth corner and the extraction.
+     - CI time grows with the fifth corner and the extraction. The first CI
+       run on the extracted core took 2037 s against 30 minutes: Magic
+       gives a device for every finger, and a channel run took 230 s of CPU
+       against 125 s on the schematic.
      - Minor
      - The extracted netlists carry capacitance only, and the calibration
-       transient stays short.
+       transient stays short. The amplifier's wide devices have 20 µm
+       fingers (289 extracted MOS instead of about 410), the channel
+       configuration uses ngspice's KLU solver, and ``make check`` runs the
+       configurations side by side.
      - CI wall time and the CPU time of each bench, recorded in the README.

@@ -203,3 +203,76 @@ Magic's extraction for this kit counts every gate area as field poly as well
 capacitance. The amplifier's ib node gets 859 fF to vdd and inn 198 fF, so
 the wiring figure of parix_amp is pessimistic. No fix is made, since every row
 holds on this extraction.
+
+The gate bias moved the overdrive it exists to hold
+---------------------------------------------------
+
+Block row gbias_overdrive at code 4 read 195.6 mV at typical but 168.1 mV at
+slow, 227.0 mV at fast and 213.1 mV at slow_cold, against 192 to 208 mV
+(``signoff run signoff/parix_blocks.toml``, schematic, before the fix). The
+ladder ran on the flat I·R current, so its 40 mV steps held, but the replica's
+VGS − Vth at its fixed 1.25 µA a unit moves with the process and falls with
+temperature. Fix: igb is a flat share plus a PTAT share (0.8 of the core's Q3
+current), so the ladder rises with temperature; it comes from a composite
+output (a long device under a wide one on the same gate), so it follows
+neither the supply nor the ladder load. 2.5 units of ladder make up the
+replica's error at typical. The row now reads 194.0 to 205.2 mV at the five
+corners (``signoff sim signoff/parix_blocks.toml gbias``, schematic).
+
+ret was twice as noisy as its budget
+------------------------------------
+
+refs_noise read 8.0 to 9.7 nV/√Hz at 100 kHz against 5. The string's own
+thermal noise gave about 4.9 nV/√Hz and the bias transistors about
+7.7 nV/√Hz through the gate of the ret mirror. Fix: each mirror unit drops
+0.15 V across its own source resistor, the mirror gate is filtered near 6 kHz
+(1.3 MΩ of rppd strips, 21.6 pF to vdd), and the bottom of the string is a
+fifth plus a seventh of a unit, 0.69 kΩ. The filter would hold ret for 28 µs
+after the supply ramp, so a transmission gate shorts its resistor until a
+small timer capacitor has discharged. The row reads 3.35 to 4.52 nV/√Hz at the
+five corners (``signoff sim signoff/parix_blocks.toml refs``, schematic).
+
+vcmp still moved during the first decision
+------------------------------------------
+
+In the channel run at typical vcmp read 0.6813 V over 22 to 25 µs and
+0.6901 V from 40 µs, 0.09 mV at the amplifier input, and the start-up rows did
+not look at it. Fix: the start-up bench watches ret and vcmp beside the bias
+currents and vg, each within 1% of its final value, and the operating-point
+error compares ret with 20 mV and vcmp with 0.7 V. The fast-start gates above
+bring both in before cal rises at 22 µs.
+
+The code edge moved with the new bias and the extraction
+---------------------------------------------------------
+
+Our row offset_code_edge starts the search 20 µV either side of the edge
+between codes 40 and 41 at typical. After the bias changes and the
+extraction, both of its starting offsets (3.93 and 3.97 mV) landed on code
+41, so the row no longer tested an edge. Cal runs at typical on the extracted
+core from 3.70 to 3.88 mV found the edge between 3.76 and 3.82 mV, and 3.779
+and 3.819 mV land on codes 40 and 41, with 0.183 and 0.190 mV left
+(``signoff sim signoff/parix.toml cal --corner typical --at
+start_offset=...``, extracted core). The row's cases moved there.
+
+CI ran past its 30 minutes once the core was extracted
+------------------------------------------------------
+
+The first CI run with the extracted core and the fifth corner took 2037 s
+against 30 minutes. Magic extracts every finger as a device of its own, so the
+amplifier had about 410 MOS instances against 74 in its schematic, and the DAC
+202 with its ring of dummies. A channel run at typical and 27 °C took 230 s
+of CPU on the extraction against 125 s on the schematic, and a calibration
+run 115 s against 58 s (``signoff sim signoff/parix.toml channel --corner
+typical --at temp=27``, and ``cal``, with and without ``--schematic``). The
+count of devices, not of steps, made the difference: both netlists took about
+12,700 steps.
+
+Fix: the amplifier's wide devices are drawn with 20 µm fingers, which leaves
+289 MOS in its extraction (the input pair keeps its 40 fingers of 5 µm for the
+common centroid, and the sinks and the output device keep 10 µm); the
+channel configuration selects ngspice's KLU solver; and ``make check`` runs
+the three configurations side by side. Run side by side, a channel run took
+227.5 s with the old layout and 196.1 s with the new one, both with KLU; KLU
+alone took a channel run from 218 to 188 s and a calibration run from 96 to
+88 s, with responsivity moving by 0.015%. ngspice has no noise analysis under
+KLU, so the noise bench selects the Sparse solver again.

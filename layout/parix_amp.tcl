@@ -2,28 +2,28 @@
 # Fingers and lengths as in xschem/parix_amp.sch. Every MOS finger is
 # finger_width wide unless its entry gives w.
 
-set finger_width 10
-set source_unit {l 4 fingers 4}          ;# MD MBN MBC MT[*] M7[*]
+set finger_width 20
+set source_unit {l 4 fingers 2}          ;# MD MBN MBC MT[*] M7[*]
 set tail_units 16
 set load_units 20
 set pair {w 5 l 2 fingers 40}            ;# M1 and M2 each
-set top_mirror {l 4 fingers 8}           ;# M9 and M10 each
-set top_cascode {l 1 fingers 4}          ;# M11 and M12 each
+set top_mirror {l 4 fingers 4}           ;# M9 and M10 each
+set top_cascode {l 1 fingers 2}          ;# M11 and M12 each
 set top_replica {w 5 l 1 fingers 1}      ;# MPBP
-set bottom_cascode {l 8 fingers 16}      ;# M3C and M4C each
-set sink_unit {l 8 fingers 2}            ;# MNBN MNBP MFS M3[*] M4[*]
+set bottom_cascode {l 8 fingers 8}       ;# M3C and M4C each
+set sink_unit {w 10 l 8 fingers 2}       ;# MNBN MNBP MFS M3[*] M4[*]
 set sink_units 10                        ;# M3 and M4 each
-set output {l 3 fingers 24}              ;# M6
-set follower {l 4 fingers 1}             ;# MF
-set bottom_replica {l 2 fingers 1}       ;# MNBC
+set output {w 10 l 3 fingers 24}        ;# M6
+set follower {w 10 l 4 fingers 1}        ;# MF
+set bottom_replica {w 10 l 2 fingers 1}  ;# MNBC
 set resistor {w 1 l 7.5}                 ;# RC RP RZ unit
 set rc_units 9
 set rp_units 7
 set cc_side 27
 
 # Unit arrays
-set source_rows 4
-set source_columns 10
+set source_rows 2
+set source_columns 20
 set sink_rows 3
 set sink_columns 8
 set pair_dummies 1                       ;# fingers at each end of a pair row
@@ -94,7 +94,7 @@ proc segment {type l strips gates {w ""}} {
 
 # Units that share a rail: rail drain rail drain ... rail, with a shorted
 # dummy finger at each end. A unit whose drain is the rail is a dummy.
-proc rail_segment {type l rail gate drains fingers} {
+proc rail_segment {type l rail gate drains fingers {w ""}} {
     if {$fingers % 2} {
         error "a unit on a rail needs an even number of fingers, not $fingers"
     }
@@ -109,7 +109,7 @@ proc rail_segment {type l rail gate drains fingers} {
     }
     lappend strips $rail
     lappend gates $rail
-    return [segment $type $l $strips $gates]
+    return [segment $type $l $strips $gates $w]
 }
 
 # Fingers from source to drain and back
@@ -596,8 +596,12 @@ proc draw_tracks_and_buses {} {
 # resistor strings, the NMOS cascodes, then in the well the PMOS mirror and
 # cascodes, the input pair and the source units.
 
-set row_names {sink2 sink1 sink0 output cascode top pair0 pair1 source0 source1 source2 source3}
-set well_rows {top pair0 pair1 source0 source1 source2 source3}
+set source_names {}
+for {set row 0} {$row < $source_rows} {incr row} {
+    lappend source_names source$row
+}
+set row_names [concat {sink2 sink1 sink0 output cascode top pair0 pair1} $source_names]
+set well_rows [concat {top pair0 pair1} $source_names]
 set nmos_rows {sink2 sink1 sink0 output cascode}
 set base 0.0
 
@@ -607,7 +611,7 @@ set half_sinks [expr {$sink_units / 2}]
 set roles [deal $sink_rows $sink_columns {MFS MNBN MNBP dummy} [list s3 $half_sinks s4 $half_sinks]]
 for {set row [expr {$sink_rows - 1}]} {$row >= 0} {incr row -1} {
     set drains [array_row $roles $row $sink_columns {MFS g6 MNBN vbn MNBP vcp dummy vss s3 s3 s4 s4}]
-    set segments [list [rail_segment n [dict get $sink_unit l] vss vbn $drains [dict get $sink_unit fingers]]]
+    set segments [list [rail_segment n [dict get $sink_unit l] vss vbn $drains [dict get $sink_unit fingers] [dict get $sink_unit w]]]
     set sink_right [draw_row sink$row n $base $segments {vss s3 vbn g6 vcp s4}]
     set base [next_base sink$row]
 }
@@ -615,9 +619,9 @@ for {set row [expr {$sink_rows - 1}]} {$row >= 0} {incr row -1} {
 # OUTPUT ROW
 
 set segments [list \
-    [rail_segment n [dict get $output l] vss g6 [lrepeat [expr {[dict get $output fingers] / 2}] out] 2] \
-    [run_segment n [dict get $bottom_replica l] vss xc xc [dict get $bottom_replica fingers]] \
-    [run_segment n [dict get $follower l] g6 vdd d2 [dict get $follower fingers]]]
+    [rail_segment n [dict get $output l] vss g6 [lrepeat [expr {[dict get $output fingers] / 2}] out] 2 [dict get $output w]] \
+    [run_segment n [dict get $bottom_replica l] vss xc xc [dict get $bottom_replica fingers] [dict get $bottom_replica w]] \
+    [run_segment n [dict get $follower l] g6 vdd d2 [dict get $follower fingers] [dict get $follower w]]]
 set output_right [draw_row output n $base $segments {vss out vdd g6 xc vcn vcp yp d2 cz}]
 set resistors_right [draw_resistors output [expr {$output_right + 2.0}] [list vcn xc $rc_units yp vcp $rp_units cz d2 1]]
 set base [next_base output]
@@ -708,8 +712,13 @@ foreach name $row_names {
         tap_row $name [expr {$vss_left - 0.4}] [expr {$end + 0.5}]
     }
 }
+# The source rows are 20 um tall, so the top one gets a second tap strip
+# above it (LU.a: no PMOS diffusion more than 20 um from a well tie).
+set top_tap [next_base [lindex $source_names end]]
+tap_strip ntap [expr {$vdd_left - 0.4}] $top_tap [expr {$vdd_right + 0.4}] [expr {$top_tap + $tap_width}]
+lappend state::taps [list [lindex $source_names end] [expr {$top_tap + $tap_width / 2.0}] vdd]
 paint_box nwell [expr {$vdd_left - 0.9}] [expr {[row_value top base] - 0.5}] \
-    [expr {$vdd_right + 0.9}] [expr {[row_value source3 high] + 1.0}]
+    [expr {$vdd_right + 0.9}] [expr {$top_tap + $tap_width + 1.0}]
 
 # COMPENSATION CAPACITOR
 # Cc stands beside the sink rows, clear of every other wire. Its bottom plate

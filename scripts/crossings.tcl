@@ -38,17 +38,26 @@ write_config build/crossings/channel.toml signoff/parix.toml
 # a row line that does not read as expected, stops the record.
 set results {}
 set misses 0
-proc run {config bench corner} {
-    global results misses
-    set command "signoff sim $config $bench --corner $corner --samples 0"
+
+# A bench runs at all crossings at once, each run in its own folder and on one
+# core, and its output is read when all of them have ended.
+proc launch {config bench corner} {
+    set folder build/crossings/runs/$bench.$corner
+    set command "signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $folder"
     puts "== $command"
-    set status [catch {exec {*}$command 2>@1} text]
+    return [list $command [open "|$command 2>@1" r]]
+}
+
+proc collect {command pipe corner bench} {
+    global results misses
+    set text [read $pipe]
+    set status [expr {[catch {close $pipe}] ? "nonzero" : 0}]
     set rows 0
     foreach line [split $text \n] {
         if {![string match "row *" $line]} continue
         incr rows
         # signoff names the netlist only where a cell of the run is still a schematic
-        if {[regexp {^row (\w+), (met|missed)(?: on the (\w+))?: (\S+) (\S*) \(([^)]*)\) at (\w+)} \
+        if {[regexp {^row (\w+), (met|missed)(?: on the (\w+))?: (\S+) (?:(\S+) )?\(([^)]*)\) at (\w+)} \
                 $line -> row verdict netlist figure unit limit where]} {
             if {$netlist eq ""} {set netlist extracted}
             lappend results [list $corner $bench $row $figure $unit $limit $verdict $netlist]
@@ -65,14 +74,28 @@ proc run {config bench corner} {
     }
     puts [join [lsearch -all -inline [split $text \n] "row *"] \n]
 }
-foreach {name process vdd temp passives} $crossings {
-    foreach bench $block_benches {
-        run build/crossings/blocks.toml $bench $name
+
+file delete -force build/crossings/runs
+set jobs [concat [lmap bench $block_benches {list build/crossings/blocks.toml $bench}] \
+                 [lmap bench $channel_benches {list build/crossings/channel.toml $bench}]]
+foreach job $jobs {
+    lassign $job config bench
+    set running {}
+    foreach {name process vdd temp passives} $crossings {
+        lappend running $name [launch $config $bench $name]
     }
-    foreach bench $channel_benches {
-        run build/crossings/channel.toml $bench $name
+    foreach {name started} $running {
+        collect {*}$started $name $bench
     }
 }
+# The table lists the crossings in the order above, each with its benches in turn.
+set ordered {}
+foreach {name process vdd temp passives} $crossings {
+    foreach result $results {
+        if {[lindex $result 0] eq $name} {lappend ordered $result}
+    }
+}
+set results $ordered
 
 # RECORD
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]

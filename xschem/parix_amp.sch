@@ -8,6 +8,7 @@ T {PARIX READOUT AMPLIFIER} 0 -1400 0 0 0.5 0.5 {}
 T {Folded-cascode first stage into an NMOS common-source second stage, Miller compensated.} 0 -1340 0 0 0.2 0.2 {}
 T {The first stage folds because the pair sources sit only about 0.6 V above ground.} 0 -1310 0 0 0.2 0.2 {}
 T {A plain mirror load left no room for cascodes, and A0 stayed near 60 dB.} 0 -1280 0 0 0.2 0.2 {}
+T {The PMOS units, mirrors and cascodes and the NMOS cascodes have 20 um fingers, since each finger is a device to simulate in the extraction.} 0 -1250 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -1200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -1160 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -1120 0 0 {name=p3 lab=ib}
@@ -18,7 +19,7 @@ T {BIAS} 0 -1143.0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MD
 l=4u
 w=40u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -30,7 +31,7 @@ T {ib diode, one 10 uA unit} -60 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -1000 0 0 {name=MBN
 l=4u
 w=40u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -42,7 +43,7 @@ T {sink bias leg} 260 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -1000 0 0 {name=MBC
 l=4u
 w=40u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -125,7 +126,7 @@ T {INPUT PAIR} 1440.0 -1143.0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1000 0 0 {name=MT[15:0]
 l=4u
 w=40u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -162,7 +163,7 @@ T {FOLDED CASCODE} 2240 -1143.0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -1000 0 0 {name=M9
 l=4u
 w=80u
-ng=8
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -174,7 +175,7 @@ T {top mirror, 20 uA} 2180 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -1000 0 0 {name=M10
 l=4u
 w=80u
-ng=8
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -185,7 +186,7 @@ C {lab_pin.sym} 2580 -1000 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -740 0 0 {name=M11
 l=1u
 w=40u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -197,7 +198,7 @@ T {PMOS cascodes, wide for a low saturation voltage at 125 C} 2180 -690 0 0 0.2 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -740 0 0 {name=M12
 l=1u
 w=40u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -208,7 +209,7 @@ C {lab_pin.sym} 2580 -740 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -480 0 0 {name=M3C
 l=8u
 w=160u
-ng=16
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -220,7 +221,7 @@ T {NMOS cascodes, 8 um long for ro at 125 C} 2180 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -480 0 0 {name=M4C
 l=8u
 w=160u
-ng=16
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -255,7 +256,7 @@ T {OUTPUT STAGE} 3200 -1143.0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -1000 0 0 {name=M7[19:0]
 l=4u
 w=40u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
