@@ -79,15 +79,20 @@ doc/layout_%.png: build/layout/%.gds layout/render.py
 channel: netlists sar
 	signoff sim signoff/parix.toml channel --corner typical
 
-# The configurations run side by side, since the short ones then fill the
-# cores that the channel's last runs leave idle. Each report is printed whole,
-# in order; a run that leaves no exit status counts as failed. The pending list
-# is printed whatever the verdict, and the verdict is kept.
+# The configurations run side by side. The channel's runs at normal priority
+# and the others at the lowest, so that they take the cores that the
+# channel's last runs leave idle rather than slow its first ones. Each report
+# is printed whole, in order; a run that leaves no exit status counts as
+# failed. The pending list is printed whatever the verdict, and the verdict is
+# kept.
+LONGEST := signoff/parix.toml
+
 check: netlists sar tests
 	@rm -rf build/check && mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	    priority=19; [ $$config = $(LONGEST) ] && priority=0; \
+	    { nice -n $$priority signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

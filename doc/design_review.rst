@@ -196,7 +196,8 @@ Later cases
      - Minor
      - The extracted netlists carry capacitance only, and the calibration
        transient stays short. The amplifier's wide devices have 20 µm
-       fingers (289 extracted MOS instead of about 410), the channel
-       configuration uses ngspice's KLU solver, and ``make check`` runs the
-       configurations side by side.
+       fingers and its pair 12.5 µm fingers (237 extracted MOS instead of
+       about 410), the channel configuration uses ngspice's KLU solver, and
+       ``make check`` runs the configurations side by side, the short ones
+       at the lowest priority.
      - CI wall time and the CPU time of each bench, recorded in the README.

@@ -192,8 +192,9 @@ Layout rule faults met while drawing
 - The first LVS of the amplifier refused its schematic, which still held the
   estimated wire loads (ideal elements to LVS). The drawn cells carry none.
 - A two-row common centroid needs an even number of drain strips in each half
-  row. The amplifier's pair of 20 fingers of 10 µm could not be placed so, and
-  is 40 fingers of 5 µm in both the schematic and the layout.
+  row. The amplifier's pair of 20 fingers of 10 µm could not be placed so. It
+  was drawn as 40 fingers of 5 µm, and later as 16 fingers of 12.5 µm, in
+  both the schematic and the layout.
 
 Extracted wiring reads high on gates
 ------------------------------------
@@ -267,12 +268,14 @@ typical --at temp=27``, and ``cal``, with and without ``--schematic``). The
 count of devices, not of steps, made the difference: both netlists took about
 12,700 steps.
 
-Fix: the amplifier's wide devices are drawn with 20 µm fingers, which leaves
-289 MOS in its extraction (the input pair keeps its 40 fingers of 5 µm for the
-common centroid, and the sinks and the output device keep 10 µm); the
-channel configuration selects ngspice's KLU solver; and ``make check`` runs
-the three configurations side by side. Run side by side, a channel run took
-227.5 s with the old layout and 196.1 s with the new one, both with KLU; KLU
+Fix: the amplifier's wide devices are drawn with 20 µm fingers and its input
+pair with 16 fingers of 12.5 µm a device, which leaves 237 MOS in its
+extraction (the sinks and the output device keep 10 µm fingers); the channel
+configuration selects ngspice's KLU solver; and ``make check`` runs the three
+configurations side by side, the two short ones at the lowest priority. With
+20 µm fingers and the pair still at 40 fingers of 5 µm (289 MOS), a channel
+run took 196.1 s against 227.5 s for the old layout, the two run side by
+side and both with KLU; KLU
 alone took a channel run from 218 to 188 s and a calibration run from 96 to
 88 s, with responsivity moving by 0.015%. ngspice has no noise analysis under
 KLU, so the noise bench selects the Sparse solver again.

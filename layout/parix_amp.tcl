@@ -6,7 +6,7 @@ set finger_width 20
 set source_unit {l 4 fingers 2}          ;# MD MBN MBC MT[*] M7[*]
 set tail_units 16
 set load_units 20
-set pair {w 5 l 2 fingers 40}            ;# M1 and M2 each
+set pair {w 12.5 l 2 fingers 16}         ;# M1 and M2 each
 set top_mirror {l 4 fingers 4}           ;# M9 and M10 each
 set top_cascode {l 1 fingers 2}          ;# M11 and M12 each
 set top_replica {w 5 l 1 fingers 1}      ;# MPBP

@@ -138,7 +138,7 @@ T {tail, 16 units, 160 uA} 1540 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440.0 -740 0 0 {name=M1
 l=2u
 w=200u
-ng=40
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -146,11 +146,11 @@ C {lab_pin.sym} 1460.0 -770 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1420.0 -740 0 0 {name=l38 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1460.0 -710 0 1 {name=l39 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1460.0 -740 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {moderate inversion, area set by flicker noise at 100 kHz, 40 fingers of 5 um for a two-row common centroid} 1380.0 -690 0 0 0.2 0.2 {}
+T {moderate inversion, area set by flicker noise at 100 kHz, 16 fingers of 12.5 um for a two-row common centroid} 1380.0 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760.0 -740 0 0 {name=M2
 l=2u
 w=200u
-ng=40
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
