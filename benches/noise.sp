@@ -11,9 +11,6 @@ rantenna antenna rf 92
 
 .control
 set num_threads=1
-* ngspice has no noise analysis under KLU, which the configuration selects,
-* so this small circuit goes back to the Sparse solver.
-option sparse
 .include measure/noise.inc
 .endc
 .end

@@ -173,63 +173,63 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_cold_high
      - amp
      - amp_gbw_typical
-     - 133.5553 MHz
+     - 132.0867 MHz
      - at least 100
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_gbw
-     - 133.5553 MHz
+     - 132.0867 MHz
      - at least 60
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_a0
-     - 96.79086 dB
+     - 96.69592 dB
      - at least 80
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_closed_bw
-     - 2386.189 kHz
+     - 2335.01 kHz
      - at least 500
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_pm
-     - 73.3786 deg
+     - 73.7066 deg
      - at least 55
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_noise
-     - 11.00405 nV/rtHz
+     - 11.05741 nV/rtHz
      - at most 18
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_current
-     - 446.7481 uA
+     - 446.747 uA
      - at most 550
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_rest
-     - 0.604677 V
+     - 0.6047167 V
      - at least 0.6, at most 0.8
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_swing
-     - 0.08002001 %
+     - 0.08099254 %
      - at most 2
      - met
      - extracted
@@ -257,35 +257,35 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_cold_high
      - loop
      - bandwidth
-     - 1352.404 kHz
+     - 1330.536 kHz
      - at least 500
      - met
      - schematic
    * - ss_cold_high
      - loop
      - phase_margin
-     - 76.0896 deg
+     - 76.3677 deg
      - at least 55
      - met
      - schematic
    * - ss_cold_high
      - loop
      - loop_gain_dc
-     - 57.88283 dB
+     - 57.78968 dB
      - at least 40
      - met
      - schematic
    * - ss_cold_high
      - noise
      - noise_100k
-     - 18.16484 nV/rtHz
+     - 18.20122 nV/rtHz
      - at most 30
      - met
      - schematic
    * - ss_cold_high
      - trim
      - trim_range
-     - 12.6748 mV
+     - 12.67469 mV
      - at least 10
      - met
      - schematic
@@ -411,63 +411,63 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - tt_bcs
      - amp
      - amp_gbw_typical
-     - 143.4132 MHz
+     - 141.8794 MHz
      - at least 100
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_gbw
-     - 143.4132 MHz
+     - 141.8794 MHz
      - at least 60
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_a0
-     - 94.13469 dB
+     - 94.04329 dB
      - at least 80
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_closed_bw
-     - 2848.699 kHz
+     - 2803.018 kHz
      - at least 500
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_pm
-     - 69.1743 deg
+     - 69.5862 deg
      - at least 55
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_noise
-     - 12.62841 nV/rtHz
+     - 12.6946 nV/rtHz
      - at most 18
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_current
-     - 446.4178 uA
+     - 446.4172 uA
      - at most 550
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_rest
-     - 0.8341375 V
+     - 0.8340895 V
      - at least 0.6, at most 0.8
      - missed
      - extracted
    * - tt_bcs
      - amp
      - amp_swing
-     - 0.1232433 %
+     - 0.1244183 %
      - at most 2
      - met
      - extracted
@@ -495,35 +495,35 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - tt_bcs
      - loop
      - bandwidth
-     - 2202.246 kHz
+     - 2165.44 kHz
      - at least 500
      - met
      - schematic
    * - tt_bcs
      - loop
      - phase_margin
-     - 69.9332 deg
+     - 70.3184 deg
      - at least 55
      - met
      - schematic
    * - tt_bcs
      - loop
      - loop_gain_dc
-     - 53.78845 dB
+     - 53.69695 dB
      - at least 40
      - met
      - schematic
    * - tt_bcs
      - noise
      - noise_100k
-     - 19.00082 nV/rtHz
+     - 19.04437 nV/rtHz
      - at most 30
      - met
      - schematic
    * - tt_bcs
      - trim
      - trim_range
-     - 12.80981 mV
+     - 12.80951 mV
      - at least 10
      - met
      - schematic
@@ -649,63 +649,63 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_bcs
      - amp
      - amp_gbw_typical
-     - 117.0579 MHz
+     - 115.9151 MHz
      - at least 100
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_gbw
-     - 117.0579 MHz
+     - 115.9151 MHz
      - at least 60
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_a0
-     - 87.84624 dB
+     - 87.76269 dB
      - at least 80
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_closed_bw
-     - 2220.882 kHz
+     - 2186.827 kHz
      - at least 500
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_pm
-     - 69.657 deg
+     - 70.0214 deg
      - at least 55
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_noise
-     - 15.44942 nV/rtHz
+     - 15.52574 nV/rtHz
      - at most 18
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_current
-     - 446.4766 uA
+     - 446.4751 uA
      - at most 550
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_rest
-     - 0.8205157 V
+     - 0.8205221 V
      - at least 0.6, at most 0.8
      - missed
      - extracted
    * - ss_bcs
      - amp
      - amp_swing
-     - 0.6669366 %
+     - 0.6734158 %
      - at most 2
      - met
      - extracted
@@ -733,35 +733,35 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_bcs
      - loop
      - bandwidth
-     - 2037.541 kHz
+     - 2008.882 kHz
      - at least 500
      - met
      - schematic
    * - ss_bcs
      - loop
      - phase_margin
-     - 69.0054 deg
+     - 69.3517 deg
      - at least 55
      - met
      - schematic
    * - ss_bcs
      - loop
      - loop_gain_dc
-     - 46.16095 dB
+     - 46.08396 dB
      - at least 40
      - met
      - schematic
    * - ss_bcs
      - noise
      - noise_100k
-     - 22.39051 nV/rtHz
+     - 22.43923 nV/rtHz
      - at most 30
      - met
      - schematic
    * - ss_bcs
      - trim
      - trim_range
-     - 12.02702 mV
+     - 12.02574 mV
      - at least 10
      - met
      - schematic
@@ -887,63 +887,63 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ff_wcs
      - amp
      - amp_gbw_typical
-     - 132.7679 MHz
+     - 131.2576 MHz
      - at least 100
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_gbw
-     - 132.7679 MHz
+     - 131.2576 MHz
      - at least 60
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_a0
-     - 95.48178 dB
+     - 95.38992 dB
      - at least 80
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_closed_bw
-     - 2371.186 kHz
+     - 2319.375 kHz
      - at least 500
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_pm
-     - 73.3218 deg
+     - 73.6588 deg
      - at least 55
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_noise
-     - 10.94381 nV/rtHz
+     - 11.00202 nV/rtHz
      - at most 18
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_current
-     - 451.7156 uA
+     - 451.7149 uA
      - at most 550
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_rest
-     - 0.5903345 V
+     - 0.5902234 V
      - at least 0.6, at most 0.8
      - missed
      - extracted
    * - ff_wcs
      - amp
      - amp_swing
-     - 0.09251558 %
+     - 0.0934085 %
      - at most 2
      - met
      - extracted
@@ -971,35 +971,35 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ff_wcs
      - loop
      - bandwidth
-     - 1392.83 kHz
+     - 1369.722 kHz
      - at least 500
      - met
      - schematic
    * - ff_wcs
      - loop
      - phase_margin
-     - 75.8273 deg
+     - 76.0996 deg
      - at least 55
      - met
      - schematic
    * - ff_wcs
      - loop
      - loop_gain_dc
-     - 56.76422 dB
+     - 56.67111 dB
      - at least 40
      - met
      - schematic
    * - ff_wcs
      - noise
      - noise_100k
-     - 17.93758 nV/rtHz
+     - 17.97664 nV/rtHz
      - at most 30
      - met
      - schematic
    * - ff_wcs
      - trim
      - trim_range
-     - 13.02343 mV
+     - 13.02204 mV
      - at least 10
      - met
      - schematic

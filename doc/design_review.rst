@@ -78,9 +78,9 @@ Findings
        fixed seeds at codes 0 and 4.
      - Replica record, ``make replica-record``: the channel's responsivity
        at typical over the 20 fixed mismatch seeds, extracted core with the
-       other cells on their schematics. Sigma over mean is 7.3% at code 0
-       (309.1 kV/W mean, 258.7 to 349.5) and 8.8% at code 4 (132.4 kV/W
-       mean, 110.1 to 153.3). A threshold error would spread code 0 about
+       other cells on their schematics. Sigma over mean is 7.5% at code 0
+       (309.8 kV/W mean, 259.0 to 352.3) and 9.1% at code 4 (132.7 kV/W
+       mean, 110.2 to 154.7). A threshold error would spread code 0 about
        five times as much as code 4, so this suggests that the replica's
        threshold is not the main term of the spread.
    * - R7
@@ -197,7 +197,6 @@ Later cases
      - The extracted netlists carry capacitance only, and the calibration
        transient stays short. The amplifier's wide devices have 20 µm
        fingers and its pair 12.5 µm fingers (237 extracted MOS instead of
-       about 410), the channel configuration uses ngspice's KLU solver, and
-       ``make check`` runs the configurations side by side, the short ones
-       at the lowest priority.
+       about 410), and ``make check`` runs the configurations side by
+       side, the short ones at the lowest priority.
      - CI wall time and the CPU time of each bench, recorded in the README.

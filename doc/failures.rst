@@ -270,12 +270,15 @@ count of devices, not of steps, made the difference: both netlists took about
 
 Fix: the amplifier's wide devices are drawn with 20 µm fingers and its input
 pair with 16 fingers of 12.5 µm a device, which leaves 237 MOS in its
-extraction (the sinks and the output device keep 10 µm fingers); the channel
-configuration selects ngspice's KLU solver; and ``make check`` runs the three
-configurations side by side, the two short ones at the lowest priority. With
-20 µm fingers and the pair still at 40 fingers of 5 µm (289 MOS), a channel
-run took 196.1 s against 227.5 s for the old layout, the two run side by
-side and both with KLU; KLU
-alone took a channel run from 218 to 188 s and a calibration run from 96 to
-88 s, with responsivity moving by 0.015%. ngspice has no noise analysis under
-KLU, so the noise bench selects the Sparse solver again.
+extraction (the sinks and the output device keep 10 µm fingers), and ``make
+check`` runs the three configurations side by side, the two short ones at the
+lowest priority. A channel run at typical and 27 °C now takes 176 s and a
+calibration run 89 s (same commands, extracted core, the two run at once).
+
+ngspice's KLU solver was tried on the way and dropped. It took a channel run
+from 218 to 188 s, but in the replica record three of the 20 mismatch
+samples at code 0 stopped at 45.75 µs with "timestep too small", and the
+same run of sample 12 under the Sparse solver finished at 305.3 kV/W. KLU has
+no absolute pivot tolerance, and the extraction ties its floating wires to
+ground through 1e15 Ω, so its matrices come near singular. ngspice also has
+no noise analysis under KLU.

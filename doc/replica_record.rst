@@ -23,19 +23,19 @@ from ``signoff sim signoff/parix.toml channel --corner typical --samples 20
      - Lowest (kV/W)
      - Highest (kV/W)
    * - 0
-     - 309.9
-     - 309.1
-     - 22.53
-     - 7.3%
-     - 258.7
-     - 349.5
+     - 310.0
+     - 309.8
+     - 23.37
+     - 7.5%
+     - 259.0
+     - 352.3
    * - 4
      - 132.5
-     - 132.4
-     - 11.65
-     - 8.8%
-     - 110.1
-     - 153.3
+     - 132.7
+     - 12.03
+     - 9.1%
+     - 110.2
+     - 154.7
 
 .. list-table:: Responsivity of each sample, kV/W
    :header-rows: 1
@@ -44,62 +44,62 @@ from ``signoff sim signoff/parix.toml channel --corner typical --samples 20
      - Code 0
      - Code 4
    * - 1
-     - 274.9
-     - 113.2
+     - 271.1
+     - 111.6
    * - 2
-     - 308.9
-     - 128.7
+     - 312.4
+     - 129.8
    * - 3
-     - 349.5
-     - 153.3
+     - 352.3
+     - 154.7
    * - 4
-     - 281.2
-     - 123.6
+     - 280.0
+     - 123.1
    * - 5
-     - 326.2
-     - 148.1
+     - 329.5
+     - 149.1
    * - 6
-     - 322.3
-     - 136.8
+     - 320.6
+     - 136.5
    * - 7
-     - 326.8
-     - 142.4
+     - 329.7
+     - 144.2
    * - 8
-     - 285.0
-     - 119.2
+     - 285.3
+     - 119.3
    * - 9
-     - 292.8
-     - 120.2
+     - 294.4
+     - 120.9
    * - 10
-     - 300.8
-     - 130.4
+     - 300.6
+     - 130.2
    * - 11
-     - 309.0
-     - 125.0
+     - 313.1
+     - 126.7
    * - 12
-     - 300.5
-     - 127.2
+     - 305.3
+     - 129.3
    * - 13
-     - 258.7
-     - 110.1
+     - 259.0
+     - 110.2
    * - 14
-     - 318.0
-     - 145.7
+     - 320.0
+     - 146.6
    * - 15
-     - 322.2
-     - 133.9
+     - 317.9
+     - 131.6
    * - 16
-     - 333.2
-     - 141.7
+     - 333.0
+     - 141.6
    * - 17
-     - 311.1
-     - 134.4
+     - 308.0
+     - 132.9
    * - 18
-     - 323.8
-     - 140.5
+     - 326.4
+     - 141.4
    * - 19
-     - 302.5
-     - 132.3
+     - 301.9
+     - 132.0
    * - 20
-     - 334.7
-     - 141.2
+     - 336.0
+     - 141.7
