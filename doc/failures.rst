@@ -282,3 +282,16 @@ same run of sample 12 under the Sparse solver finished at 305.3 kV/W. KLU has
 no absolute pivot tolerance, and the extraction ties its floating wires to
 ground through 1e15 Ω, so its matrices come near singular. ngspice also has
 no noise analysis under KLU.
+
+The planted comparator fault went uncaught at fast
+--------------------------------------------------
+
+In a clean-clone CI run the planted fault (the comparator output through an
+inverter) was not caught: two of its ten calibration runs, both at fast,
+stopped at 0.65 µs, during the supply ramp, with "timestep too small" in the
+bias core's Q1, so offset_trimmed_corners gave no value there instead of
+failing. The same runs of the unaltered channel finished, and raising the
+transient iteration limit (itl4 = 100) did not help. Fix: every channel
+bench runs with rshunt = 1e12, 1 TΩ from each node to ground, which carried
+the faulty run through (offset 5.3e5 mV, so the fault is caught) and draws
+1 pA at 1 V.
