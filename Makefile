@@ -83,11 +83,10 @@ channel: netlists sar
 # and the others at the lowest, so that they take the cores that the
 # channel's last runs leave idle rather than slow its first ones. Each report
 # is printed whole, in order; a run that leaves no exit status counts as
-# failed. The pending list is printed whatever the verdict, and the verdict is
-# kept.
+# failed.
 LONGEST := signoff/parix.toml
 
-check: netlists sar tests
+signoff: netlists sar
 	@rm -rf build/check && mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -99,13 +98,15 @@ check: netlists sar tests
 	    cat build/check/$$name.log; \
 	    [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || { echo "== $$config did not pass"; status=1; }; \
 	done; \
+	exit $$status
+
+# The pending list is printed whatever the verdict, and the verdict is kept.
+check: netlists sar tests
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 tests:
 	tclsh tests/run.tcl
-
-signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
