@@ -72,28 +72,7 @@ let ret_mv = 1000*v(xfast.ret)
 let vcmp_v = v(xfast.xafe.vcmp)
 print iamp_ua igb_ua idac_ua iref_leg_ua vth vov_mv ret_mv vcmp_v
 
-* The design values are 10 uA for iamp, 5 uA for igb, idac and the iref leg, 200 mV of
-* overdrive, 20 mV on ret and 0.7 V on vcmp, so a dead or half-started loop shows here.
-let op_err_pct = 100*abs(iamp_ua/10 - 1)
-if 100*abs(igb_ua/5 - 1) gt op_err_pct
-  let op_err_pct = 100*abs(igb_ua/5 - 1)
-end
-if 100*abs(idac_ua/5 - 1) gt op_err_pct
-  let op_err_pct = 100*abs(idac_ua/5 - 1)
-end
-if 100*abs(iref_leg_ua/5 - 1) gt op_err_pct
-  let op_err_pct = 100*abs(iref_leg_ua/5 - 1)
-end
-if 100*abs(vov_mv/200 - 1) gt op_err_pct
-  let op_err_pct = 100*abs(vov_mv/200 - 1)
-end
-if 100*abs(ret_mv/20 - 1) gt op_err_pct
-  let op_err_pct = 100*abs(ret_mv/20 - 1)
-end
-if 100*abs(vcmp_v/0.7 - 1) gt op_err_pct
-  let op_err_pct = 100*abs(vcmp_v/0.7 - 1)
-end
-print op_err_pct
+.include measure/startup_op.inc
 
 set op_amp = $&iamp
 let op_gb = @n.xfast.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]
@@ -110,42 +89,26 @@ set op_ret = $&op_ret
 set op_vcmp = $&op_vcmp
 
 * START-UP
-* Every node starts at zero. A quantity is settled once it stays within 1 % of its
-* operating point, and one still outside at the end counts to the end of the run.
-* A 0.5 us step stops at slow_cold near 0.89 ms with a vanishing step in the slow copy's
+* Every node starts at zero. A 0.5 us step stops at slow_cold near 0.89 ms with a vanishing step in the slow copy's
 * npn13G2, so the step is held to 0.2 us.
 tran 0.2u 1.05m 0 0.2u uic
-let iamp_fast = @n.xfast.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
-let iamp_fast = iamp_fast + @n.xfast.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
-let iamp_slow = @n.xslow.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] + @n.xslow.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
-let iamp_slow = iamp_slow + @n.xslow.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] + @n.xslow.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
-let late_fast = (abs(iamp_fast/$op_amp - 1) gt 0.01)
-let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]/$op_gb - 1) gt 0.01)
-let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]/$op_dac - 1) gt 0.01)
-let late_fast = late_fast + (abs(@n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids]/$op_leg - 1) gt 0.01)
-let late_fast = late_fast + (abs(v(xfast.xafe.vg)/$op_vg - 1) gt 0.01)
-let late_fast = late_fast + (abs(v(xfast.ret)/$op_ret - 1) gt 0.01)
-let late_fast = late_fast + (abs(v(xfast.xafe.vcmp)/$op_vcmp - 1) gt 0.01)
-let late_slow = (abs(iamp_slow/$op_amp - 1) gt 0.01)
-let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]/$op_gb - 1) gt 0.01)
-let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmndac.nsg13_lv_nmos[ids]/$op_dac - 1) gt 0.01)
-let late_slow = late_slow + (abs(@n.xslow.xafe.xbias.xmnd.nsg13_lv_nmos[ids]/$op_leg - 1) gt 0.01)
-let late_slow = late_slow + (abs(v(xslow.xafe.vg)/$op_vg - 1) gt 0.01)
-let late_slow = late_slow + (abs(v(xslow.ret)/$op_ret - 1) gt 0.01)
-let late_slow = late_slow + (abs(v(xslow.xafe.vcmp)/$op_vcmp - 1) gt 0.01)
-let settle_us = 1e6*(vecmax(time*(late_fast gt 0)) - 2u)
-let settle_slow_us = 1e6*(vecmax(time*(late_slow gt 0)) - 1m)
-if settle_us lt 0
-  let settle_us = 0
-end
-if settle_slow_us lt 0
-  let settle_slow_us = 0
-end
+let fast_iamp = @n.xfast.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
+let fast_iamp = fast_iamp + @n.xfast.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
+let fast_igb = @n.xfast.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]
+let fast_idac = @n.xfast.xafe.xbias.xmndac.nsg13_lv_nmos[ids]
+let fast_leg = @n.xfast.xafe.xbias.xmnd.nsg13_lv_nmos[ids]
+let fast_vg = v(xfast.xafe.vg)
+let fast_ret = v(xfast.ret)
+let fast_vcmp = v(xfast.xafe.vcmp)
+let slow_iamp = @n.xslow.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] + @n.xslow.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
+let slow_iamp = slow_iamp + @n.xslow.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] + @n.xslow.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
+let slow_igb = @n.xslow.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]
+let slow_idac = @n.xslow.xafe.xbias.xmndac.nsg13_lv_nmos[ids]
+let slow_leg = @n.xslow.xafe.xbias.xmnd.nsg13_lv_nmos[ids]
+let slow_vg = v(xslow.xafe.vg)
+let slow_ret = v(xslow.ret)
+let slow_vcmp = v(xslow.xafe.vcmp)
 
-* An aborted transient leaves a short record, and no figure is printed from it.
-let finish = vecmax(time)
-if finish gt 1.0499e-3
-  print settle_us settle_slow_us
-end
+.include measure/startup.inc
 .endc
 .end

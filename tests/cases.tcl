@@ -5,6 +5,22 @@ set known {
     keyed_garbled.sp    fails
     loop_no_crossing.sp fails
     noise_no_source.sp  fails
+    cal_trimmed.sp      {code 41 0 gain 100 0.01 lsb_mv 0.4 0.001 offset_mv 0.15 0.001 offset_abs_mv 0.15 0.001 offset_pre_mv 0.95 0.001}
+    cal_below.sp        {code 40 0 gain 100 0.01 lsb_mv 0.4 0.001 offset_mv -0.15 0.001 offset_abs_mv 0.15 0.001 offset_pre_mv 5.25 0.001}
+    cal_no_reference.sp fails
+    trim_range.sp       {u0_mv -12 0.001 u32_mv 0.4 0.001 u63_mv 13 0.001 range_mv 12 0.001}
+    trim_swapped.sp     {u0_mv 11.6 0.001 u63_mv -12.4 0.001 range_mv 11.6 0.001}
+    trim_off_centre.sp  {range_mv -2 0.001}
+    trim_no_balance.sp  fails
+    power_window.sp     {i_ua 500 0.01 p_mw 0.6 0.0001}
+    power_lower.sp      {i_ua 250 0.01 p_mw 0.3 0.0001}
+    power_no_supply.sp  fails
+    startup_op_amp.sp   {op_err_pct 10 0.001}
+    startup_op_vcmp.sp  {op_err_pct 12 0.001}
+    startup_op_missing.sp fails
+    startup_settle.sp   {settle_us 5 0.002 settle_slow_us 12 0.01}
+    startup_unsettled.sp {settle_us 7 0.002 settle_slow_us 50 0.002}
+    startup_no_ret.sp   fails
 }
 
 # TWO-POLE LOOP

@@ -206,7 +206,18 @@ b=0
 m=1}
 C {lab_pin.sym} 60 170 0 0 {name=l554 sig_type=std_logic lab=vcmp,rt[12:0]}
 C {lab_pin.sym} 60 230 0 0 {name=l555 sig_type=std_logic lab=rt[12:0],ret}
-T {14 units, vcmp is 0.68 V above ret} 20 250 0 0 0.15 0.15 {}
+T {14 units, the last shunted below} 20 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 60 330 0 0 {name=RTS[2:0]
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 60 300 0 0 {name=l560 sig_type=std_logic lab=rt[0],rts[1:0]}
+C {lab_pin.sym} 60 360 0 0 {name=l561 sig_type=std_logic lab=rts[1:0],ret}
+T {Three units in series across the last one make the string 13 3/4 units (0.675 V), so vcmp centres near 0.70 V in its window over the corners and the crossings.} 20 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 380 200 0 0 {name=RB[4:0]
 w=1e-6
 l=7.5e-6

@@ -27,9 +27,14 @@ xfb out fbn vss parix_fb
 
 * TRIM CURRENT
 * Mid-code of the DAC, from its own supply so that the amplifier current
-* can be read from vdd alone.
+* can be read from vdd alone. The current is that of a fixed voltage across
+* one rppd unit of R1, so it follows the resistor corner and temperature as
+* the channel's flat I*R current does, and its drop across R2 holds.
 vdac dacs 0 {vdd}
-idac dacs fbn {idac}
+vtrack track 0 {idac*2k}
+xrtrack track tsense vss rppd w=1e-6 l=7.5e-6 m=1 b=0
+vtsense tsense 0 0
+fdac dacs fbn vtsense 1
 
 * LOAD
 xbus out vss cparasitic c=1p

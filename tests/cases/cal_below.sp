@@ -1,0 +1,26 @@
+* Calibration measure: code 40, gain 100, LSB 0.4 mV, 0.15 mV left below vcmp
+.csparam supply=1.2 start=-2m
+
+.subckt reference gnd
+vcmp vcmp gnd 0.7
+.ends
+
+.subckt search gnd
+vt5 t5 gnd 1.2
+vt4 t4 gnd 0
+vt3 t3 gnd 1.2
+vt2 t2 gnd 0
+vt1 t1 gnd 0
+vt0 t0 gnd 0
+xafe gnd reference
+.ends
+
+xchannel 0 search
+vout out 0 pwl(0 0.665 42u 0.665 42.01u 0.685 45u 0.685 45.01u 0.785)
+vdone done 0 1.2
+
+.control
+tran 10n 47u
+.include ../../benches/measure/cal.inc
+.endc
+.end
