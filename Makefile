@@ -106,7 +106,7 @@ check: netlists sar tests
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 tests:
-	tclsh tests/run.tcl
+	@status=0; tclsh tests/run.tcl || status=1; tclsh tests/flow_reports.tcl || status=1; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -118,6 +118,13 @@ crossings: netlists sar
 
 replica-record: netlists sar
 	tclsh scripts/replica_record.tcl
+
+# FLOW
+# The kit's stock OpenROAD flow on the search logic, as the flow bench runs it
+.PHONY: flow
+
+flow:
+	tclsh scripts/flow.tcl build/flow
 
 clean:
 	rm -rf build

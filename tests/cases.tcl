@@ -49,3 +49,18 @@ set boltzmann 1.380649e-23
 lappend known noise_resistor.sp \
     [list vn_nv [expr {1e9*sqrt(4*$boltzmann*300.15*10e3)}] 0.02 \
          vout_nv [expr {1e10*sqrt(4*$boltzmann*300.15*10e3)}] 0.2 referral 1 0.001]
+
+# FLOW REPORTS
+# A folder that holds the corner report and the route metrics, then each
+# figure with its answer and tolerance, or 'fails'
+set flow_known {
+    flow_known      {setup_slack_slow_ns 19.0153 1e-9 hold_slack_slow_ns 0.3385 1e-9
+                     setup_slack_fast_ns 19.6214 1e-9 hold_slack_fast_ns 0.1083 1e-9
+                     route_violations 3 0}
+    flow_swapped    {setup_slack_slow_ns -19.0153 1e-9 hold_slack_slow_ns 0.3385 1e-9
+                     setup_slack_fast_ns 19.6214 1e-9 hold_slack_fast_ns -0.1083 1e-9
+                     route_violations 0 0}
+    flow_garbled    fails
+    flow_incomplete fails
+    flow_route_cut  fails
+}
