@@ -31,6 +31,8 @@ set_output_delay {*}$outside -min 0 [get_ports {strobe t[*] done}]
 # ASYNCHRONOUS INPUTS
 # rst_n and cal have no relation to clk. cal enters a synchroniser, and rst_n
 # is released while the search is idle, so each keeps only a 20 ns bound on
-# its delay to the registers.
+# its delay to the registers. The input delay just gives them a clock, and
+# the bound replaces its setup and recovery checks.
+set_input_delay {*}$outside 0 [get_ports {rst_n cal}]
 set_max_delay -ignore_clock_latency 20 -from [get_ports {rst_n cal}]
 set_false_path -hold -from [get_ports {rst_n cal}]
