@@ -16,5 +16,8 @@ rantenna antenna rf 92
 set num_threads=1
 save v(out) v(inn) v(fbn) i(vinj)
 .include measure/loop.inc
+
+* The loop gain curve is kept in the run's folder for the datasheet.
+wrdata loop_curve.txt tmag tphase
 .endc
 .end

@@ -75,7 +75,7 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_cold_high
      - gbias
      - gbias_headroom
-     - 394.747 mV
+     - 394.7432 mV
      - at least 150
      - met
      - schematic
@@ -117,28 +117,28 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_cold_high
      - refs
      - refs_ret
-     - 19.95451 mV
+     - 19.95809 mV
      - at least 19, at most 21
      - met
      - schematic
    * - ss_cold_high
      - refs
      - refs_vcmp
-     - 0.7059803 V
+     - 0.693877 V
      - at least 0.665, at most 0.735
      - met
      - schematic
    * - ss_cold_high
      - refs
      - refs_current
-     - 31.78274 uA
+     - 31.78755 uA
      - at most 40
      - met
      - schematic
    * - ss_cold_high
      - refs
      - refs_noise
-     - 3.50517 nV/rtHz
+     - 3.505664 nV/rtHz
      - at most 5
      - met
      - schematic
@@ -173,63 +173,63 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_cold_high
      - amp
      - amp_gbw_typical
-     - 132.0867 MHz
+     - 132.4161 MHz
      - at least 100
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_gbw
-     - 132.0867 MHz
+     - 132.4161 MHz
      - at least 60
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_a0
-     - 96.69592 dB
+     - 97.26254 dB
      - at least 80
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_closed_bw
-     - 2335.01 kHz
+     - 2350.156 kHz
      - at least 500
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_pm
-     - 73.7066 deg
+     - 73.7326 deg
      - at least 55
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_noise
-     - 11.05741 nV/rtHz
+     - 12.23667 nV/rtHz
      - at most 18
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_current
-     - 446.747 uA
+     - 445.9597 uA
      - at most 550
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_rest
-     - 0.6047167 V
+     - 0.7163252 V
      - at least 0.6, at most 0.8
      - met
      - extracted
    * - ss_cold_high
      - amp
      - amp_swing
-     - 0.08099254 %
+     - 0.08098257 %
      - at most 2
      - met
      - extracted
@@ -257,35 +257,35 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_cold_high
      - loop
      - bandwidth
-     - 1330.536 kHz
+     - 1330.617 kHz
      - at least 500
      - met
      - schematic
    * - ss_cold_high
      - loop
      - phase_margin
-     - 76.3677 deg
+     - 76.368 deg
      - at least 55
      - met
      - schematic
    * - ss_cold_high
      - loop
      - loop_gain_dc
-     - 57.78968 dB
+     - 57.79255 dB
      - at least 40
      - met
      - schematic
    * - ss_cold_high
      - noise
      - noise_100k
-     - 18.20122 nV/rtHz
+     - 18.2002 nV/rtHz
      - at most 30
      - met
      - schematic
    * - ss_cold_high
      - trim
      - trim_range
-     - 12.67469 mV
+     - 12.80132 mV
      - at least 10
      - met
      - schematic
@@ -313,7 +313,7 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - tt_bcs
      - gbias
      - gbias_headroom
-     - 403.4843 mV
+     - 403.4794 mV
      - at least 150
      - met
      - schematic
@@ -355,28 +355,28 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - tt_bcs
      - refs
      - refs_ret
-     - 20.06758 mV
+     - 20.07204 mV
      - at least 19, at most 21
      - met
      - schematic
    * - tt_bcs
      - refs
      - refs_vcmp
-     - 0.7018048 V
+     - 0.6898143 V
      - at least 0.665, at most 0.735
      - met
      - schematic
    * - tt_bcs
      - refs
      - refs_current
-     - 38.02891 uA
+     - 38.03612 uA
      - at most 40
      - met
      - schematic
    * - tt_bcs
      - refs
      - refs_noise
-     - 3.766822 nV/rtHz
+     - 3.767943 nV/rtHz
      - at most 5
      - met
      - schematic
@@ -411,63 +411,63 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - tt_bcs
      - amp
      - amp_gbw_typical
-     - 141.8794 MHz
+     - 141.5022 MHz
      - at least 100
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_gbw
-     - 141.8794 MHz
+     - 141.5022 MHz
      - at least 60
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_a0
-     - 94.04329 dB
+     - 93.85138 dB
      - at least 80
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_closed_bw
-     - 2803.018 kHz
+     - 2777.977 kHz
      - at least 500
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_pm
-     - 69.5862 deg
+     - 69.5874 deg
      - at least 55
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_noise
-     - 12.6946 nV/rtHz
+     - 13.80218 nV/rtHz
      - at most 18
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_current
-     - 446.4172 uA
+     - 447.5642 uA
      - at most 550
      - met
      - extracted
    * - tt_bcs
      - amp
      - amp_rest
-     - 0.8340895 V
+     - 0.7083367 V
      - at least 0.6, at most 0.8
-     - missed
+     - met
      - extracted
    * - tt_bcs
      - amp
      - amp_swing
-     - 0.1244183 %
+     - 0.123917 %
      - at most 2
      - met
      - extracted
@@ -495,35 +495,35 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - tt_bcs
      - loop
      - bandwidth
-     - 2165.44 kHz
+     - 2165.589 kHz
      - at least 500
      - met
      - schematic
    * - tt_bcs
      - loop
      - phase_margin
-     - 70.3184 deg
+     - 70.3181 deg
      - at least 55
      - met
      - schematic
    * - tt_bcs
      - loop
      - loop_gain_dc
-     - 53.69695 dB
+     - 53.69924 dB
      - at least 40
      - met
      - schematic
    * - tt_bcs
      - noise
      - noise_100k
-     - 19.04437 nV/rtHz
+     - 19.04357 nV/rtHz
      - at most 30
      - met
      - schematic
    * - tt_bcs
      - trim
      - trim_range
-     - 12.80951 mV
+     - 12.77407 mV
      - at least 10
      - met
      - schematic
@@ -544,14 +544,14 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_bcs
      - gbias
      - gbias_overdrive
-     - 199.037 mV
+     - 199.0366 mV
      - at least 192, at most 208
      - met
      - schematic
    * - ss_bcs
      - gbias
      - gbias_headroom
-     - 325.4171 mV
+     - 325.4102 mV
      - at least 150
      - met
      - schematic
@@ -593,28 +593,28 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_bcs
      - refs
      - refs_ret
-     - 19.92242 mV
+     - 19.92914 mV
      - at least 19, at most 21
      - met
      - schematic
    * - ss_bcs
      - refs
      - refs_vcmp
-     - 0.6860571 V
+     - 0.674438 V
      - at least 0.665, at most 0.735
      - met
      - schematic
    * - ss_bcs
      - refs
      - refs_current
-     - 36.54759 uA
+     - 36.55828 uA
      - at most 40
      - met
      - schematic
    * - ss_bcs
      - refs
      - refs_noise
-     - 4.278032 nV/rtHz
+     - 4.281607 nV/rtHz
      - at most 5
      - met
      - schematic
@@ -649,63 +649,63 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_bcs
      - amp
      - amp_gbw_typical
-     - 115.9151 MHz
+     - 114.8894 MHz
      - at least 100
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_gbw
-     - 115.9151 MHz
+     - 114.8894 MHz
      - at least 60
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_a0
-     - 87.76269 dB
+     - 88.15456 dB
      - at least 80
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_closed_bw
-     - 2186.827 kHz
+     - 2127.269 kHz
      - at least 500
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_pm
-     - 70.0214 deg
+     - 70.0494 deg
      - at least 55
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_noise
-     - 15.52574 nV/rtHz
+     - 16.75096 nV/rtHz
      - at most 18
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_current
-     - 446.4751 uA
+     - 447.5643 uA
      - at most 550
      - met
      - extracted
    * - ss_bcs
      - amp
      - amp_rest
-     - 0.8205221 V
+     - 0.7136253 V
      - at least 0.6, at most 0.8
-     - missed
+     - met
      - extracted
    * - ss_bcs
      - amp
      - amp_swing
-     - 0.6734158 %
+     - 0.680602 %
      - at most 2
      - met
      - extracted
@@ -733,35 +733,35 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ss_bcs
      - loop
      - bandwidth
-     - 2008.882 kHz
+     - 2009.035 kHz
      - at least 500
      - met
      - schematic
    * - ss_bcs
      - loop
      - phase_margin
-     - 69.3517 deg
+     - 69.3524 deg
      - at least 55
      - met
      - schematic
    * - ss_bcs
      - loop
      - loop_gain_dc
-     - 46.08396 dB
+     - 46.08582 dB
      - at least 40
      - met
      - schematic
    * - ss_bcs
      - noise
      - noise_100k
-     - 22.43923 nV/rtHz
+     - 22.43853 nV/rtHz
      - at most 30
      - met
      - schematic
    * - ss_bcs
      - trim
      - trim_range
-     - 12.02574 mV
+     - 11.90187 mV
      - at least 10
      - met
      - schematic
@@ -782,14 +782,14 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ff_wcs
      - gbias
      - gbias_overdrive
-     - 199.7617 mV
+     - 199.7616 mV
      - at least 192, at most 208
      - met
      - schematic
    * - ff_wcs
      - gbias
      - gbias_headroom
-     - 499.4352 mV
+     - 499.4304 mV
      - at least 150
      - met
      - schematic
@@ -831,28 +831,28 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ff_wcs
      - refs
      - refs_ret
-     - 20.73159 mV
+     - 20.73597 mV
      - at least 19, at most 21
      - met
      - schematic
    * - ff_wcs
      - refs
      - refs_vcmp
-     - 0.7355254 V
+     - 0.7229414 V
      - at least 0.665, at most 0.735
-     - missed
+     - met
      - schematic
    * - ff_wcs
      - refs
      - refs_current
-     - 33.15651 uA
+     - 33.16239 uA
      - at most 40
      - met
      - schematic
    * - ff_wcs
      - refs
      - refs_noise
-     - 3.499083 nV/rtHz
+     - 3.499694 nV/rtHz
      - at most 5
      - met
      - schematic
@@ -887,63 +887,63 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ff_wcs
      - amp
      - amp_gbw_typical
-     - 131.2576 MHz
+     - 131.6083 MHz
      - at least 100
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_gbw
-     - 131.2576 MHz
+     - 131.6083 MHz
      - at least 60
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_a0
-     - 95.38992 dB
+     - 95.98111 dB
      - at least 80
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_closed_bw
-     - 2319.375 kHz
+     - 2336.323 kHz
      - at least 500
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_pm
-     - 73.6588 deg
+     - 73.6916 deg
      - at least 55
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_noise
-     - 11.00202 nV/rtHz
+     - 12.18637 nV/rtHz
      - at most 18
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_current
-     - 451.7149 uA
+     - 450.9372 uA
      - at most 550
      - met
      - extracted
    * - ff_wcs
      - amp
      - amp_rest
-     - 0.5902234 V
+     - 0.7018066 V
      - at least 0.6, at most 0.8
-     - missed
+     - met
      - extracted
    * - ff_wcs
      - amp
      - amp_swing
-     - 0.0934085 %
+     - 0.0934887 %
      - at most 2
      - met
      - extracted
@@ -971,37 +971,37 @@ as ``signoff sim build/crossings/CONFIG.toml BENCH --corner CROSSING --samples 0
    * - ff_wcs
      - loop
      - bandwidth
-     - 1369.722 kHz
+     - 1369.817 kHz
      - at least 500
      - met
      - schematic
    * - ff_wcs
      - loop
      - phase_margin
-     - 76.0996 deg
+     - 76.0999 deg
      - at least 55
      - met
      - schematic
    * - ff_wcs
      - loop
      - loop_gain_dc
-     - 56.67111 dB
+     - 56.67459 dB
      - at least 40
      - met
      - schematic
    * - ff_wcs
      - noise
      - noise_100k
-     - 17.97664 nV/rtHz
+     - 17.97559 nV/rtHz
      - at most 30
      - met
      - schematic
    * - ff_wcs
      - trim
      - trim_range
-     - 13.02204 mV
+     - 13.15457 mV
      - at least 10
      - met
      - schematic
 
-136 rows ran, and 4 missed or were not measured.
+136 rows ran, and 0 missed or were not measured.
