@@ -111,6 +111,20 @@ tests:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
+# LOGIC BENCH
+# The sar bench builds its own logic from rtl/, and reads the channel model
+# from build/model, which make model writes. The reset test's known answer is
+# one of the tests.
+.PHONY: sar-bench reset-test
+
+sar-bench: netlists
+	signoff sim signoff/parix.toml sar --corner typical
+
+reset-test:
+	tclsh tests/reset.tcl
+
+tests: reset-test
+
 # RECORDS
 # Longer than CI allows; each writes its table under doc/ with the date.
 crossings: netlists sar
