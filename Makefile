@@ -117,7 +117,7 @@ pending:
 # one of the tests.
 .PHONY: sar-bench reset-test
 
-sar-bench: netlists
+sar-bench: netlists $(MODEL_OSDI)
 	signoff sim signoff/parix.toml sar --corner typical
 
 reset-test:

@@ -1,7 +1,12 @@
 #!/usr/bin/env tclsh
 
+proc fail {message} {
+    puts stderr "sar: $message"
+    exit 1
+}
+
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP PDK_ROOT} {
-    if {![info exists env($name)]} {error "$name is not set, so the bench must run through signoff"}
+    if {![info exists env($name)]} {fail "$name is not set, so the bench must run through signoff"}
 }
 set root [pwd]
 set run $env(SIGNOFF_DIR)
@@ -27,7 +32,7 @@ proc run_tool {folder log args} {
     set status [catch {exec {*}$args > $log 2>@1} message]
     cd $here
     if {$status} {
-        error "'[join $args]' failed in $folder: $message\n[exec tail -20 [file join $folder $log]]"
+        fail "'[join $args]' failed in $folder: $message\n[exec tail -20 [file join $folder $log]]"
     }
 }
 
@@ -57,7 +62,7 @@ run_tool $folder iverilog.log iverilog -g2012 -o reset.vvp \
 run_tool $folder vvp.log vvp -n reset.vvp
 set text [read_file [file join $folder vvp.log]]
 if {![regexp -line {^unknowns = (\d+)$} $text -> unknowns]} {
-    error "the reset testbench printed no count of unknowns"
+    fail "the reset testbench printed no count of unknowns"
 }
 foreach line [lsearch -all -inline [split $text \n] "unknown *"] {puts "reset: $line"}
 
@@ -70,7 +75,7 @@ file mkdir $folder
 run_tool $folder vlnggen.log ngspice vlnggen -- --top-module parix_sar_cosim \
     [file join $root rtl parix_sar.sv] [file join $root rtl parix_sar_cosim.sv]
 if {![file exists [file join $folder _obj_dir Vlng__ALL.a]]} {
-    error "vlnggen built no library, see [file join $folder vlnggen.log]"
+    fail "vlnggen built no library, see [file join $folder vlnggen.log]"
 }
 run_tool $folder link.log g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o \
     _obj_dir/verilated_threads.o _obj_dir/Vlng__ALL.a -pthread -o ../parix_sar.so
@@ -82,13 +87,13 @@ set cells [read_file $env(SIGNOFF_NETLIST)]
 set buffer {}
 if {![regexp -nocase -line {^\.subckt\s+sg13g2_buf_1\s} "$cells\n[read_file $env(SIGNOFF_HEADER)]"]} {
     if {![regexp -nocase {\n(\.subckt\s+sg13g2_buf_1\s.*?\n\.ends)} [read_file $kit_cells] -> buffer]} {
-        error "sg13g2_buf_1 is missing from $kit_cells"
+        fail "sg13g2_buf_1 is missing from $kit_cells"
     }
     write_file [file join $run kit_buffer.spice] "$buffer\n"
     set buffer ".include [file join $run kit_buffer.spice]"
 }
 
-if {![file exists $osdi]} {error "$osdi is missing, so run 'make model' first"}
+if {![file exists $osdi]} {fail "$osdi is missing, so run 'make model' first"}
 
 # CODE EDGES OF THE MODEL
 # Edge c is the starting offset at which the model's out, with code c and the
@@ -113,10 +118,10 @@ proc model_outputs {tag points} {
     set path [file join $run edges $tag.sp]
     write_file $path $deck
     set status [catch {exec ngspice -b $path 2>@1} text]
-    if {[ngspice_failed $status $text]} {error "the model run $path failed:\n$text"}
+    if {[ngspice_failed $status $text]} {fail "the model run $path failed:\n$text"}
     set outputs {}
     for {set i 1} {$i <= $index} {incr i} {
-        if {![regexp -line "^v\\(out$i\\) = (\\S+)$" $text -> value]} {error "$path gave no v(out$i)"}
+        if {![regexp -line "^v\\(out$i\\) = (\\S+)$" $text -> value]} {fail "$path gave no v(out$i)"}
         lappend outputs $value
     }
     return $outputs
@@ -132,7 +137,7 @@ for {set code 1} {$code <= 63} {incr code} {
     set below [lindex $outputs [expr {2*$code - 2}]]
     set above [lindex $outputs [expr {2*$code - 1}]]
     if {!($below < $vcmp && $above > $vcmp)} {
-        error "code $code: out is $below V at $low V and $above V at $high V, which do not bracket vcmp"
+        fail "code $code: out is $below V at $low V and $above V at $high V, which do not bracket vcmp"
     }
     set lower($code) $low
     set upper($code) $high
@@ -191,7 +196,7 @@ foreach code $edge_codes {
         set offset [expr {$edge($code) + $sign*$margin}]
         set neighbour [expr {$code + $sign}]
         if {$neighbour >= 1 && $neighbour <= 63 && $sign*($edge($neighbour) - $offset) <= $margin} {
-            error "the case $side edge $code lies within [format %.3f [expr {$margin*1e3}]] mV of edge $neighbour"
+            fail "the case $side edge $code lies within [format %.3f [expr {$margin*1e3}]] mV of edge $neighbour"
         }
         lappend cases "edge $code $side" $offset
     }
@@ -298,7 +303,7 @@ proc value_at {rows column time} {
         }
         set previous $row
     }
-    error "no sample at [expr {$time*1e6}] us"
+    fail "no sample at [expr {$time*1e6}] us"
 }
 
 proc code_at {rows time} {
@@ -313,14 +318,14 @@ proc code_at {rows time} {
 # A case fails on a wrong code, a late or missing done, or a code or half
 # unit that does not hold to the end of the run.
 proc judge {file name offset} {
-    global run vdd cal_at stop done_limit
+    global run vdd stop done_limit
     set rows [waveforms [file join $run cases $file.txt]]
-    if {[lindex $rows end 0] < $stop*0.999} {error "case $name stopped at [lindex $rows end 0] s"}
+    if {[lindex $rows end 0] < $stop*0.999} {fail "case $name stopped at [lindex $rows end 0] s"}
     set expected [expected_code $offset]
     set problems {}
 
     set cal_time [crossing $rows 1 [expr {$vdd/2}] 0]
-    if {$cal_time eq ""} {error "case $name: cal never rose"}
+    if {$cal_time eq ""} {fail "case $name: cal never rose"}
     set done_time [crossing $rows 2 [expr {$vdd/2}] $cal_time]
     set end [expr {[lindex $rows end 0] - 10e-9}]
     set code [code_at $rows $end]
@@ -365,7 +370,7 @@ while {[llength $queue]} {
         set status [catch {close $pipe}]
         write_file [file join $run cases $file.log] $text
         if {[ngspice_failed $status $text]} {
-            error "case $name failed in ngspice, see [file join $run cases $file.log]"
+            fail "case $name failed in ngspice, see [file join $run cases $file.log]"
         }
         incr failures [judge $file $name $offset]
     }
