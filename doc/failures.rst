@@ -295,3 +295,29 @@ transient iteration limit (itl4 = 100) did not help. Fix: every channel
 bench runs with rshunt = 1e12, 1 TΩ from each node to ground, which carried
 the faulty run through (offset 5.3e5 mV, so the fault is caught) and draws
 1 pA at 1 V.
+
+vcmp left its window at the crossing ff_wcs
+-------------------------------------------
+
+The crossings record read vcmp at 0.7355 V at ff, 1.26 V, −40 °C with wcs
+passives, over the 0.735 V top of its window, while the five CI corners held
+0.689 to 0.723 V. The string above ret was 14 units, which centred vcmp at
+0.7075 V at typical, 7.5 mV high, and the cold, fast corners add another
+3 to 4 %. Fix: three units in series shunt the string's last unit, so the
+string is 13 3/4 units. vcmp then reads 0.674 to 0.723 V over the five corners
+and the four crossings (refs bench, schematic). The trim centre moves by
+about 0.12 mV at the input, so the code-edge cases of the calibration bench
+were placed again (edge between 3.66 and 3.67 mV at typical).
+
+The amplifier's block bench rested off its window at two crossings
+-----------------------------------------------------------------
+
+At tt_bcs and ss_bcs the amplifier's block bench rested at 0.834 and
+0.821 V, and at ff_wcs at 0.590 V, against 0.6 to 0.8 V. Its trim current was
+a fixed 6.5 µA while R2 follows the rppd corner, so the drop across R2 moved
+with the passives. In the channel the DAC current has a flat I·R in rppd, so
+that drop holds. Fix: the bench's trim current is that of a fixed 13 mV across
+one rppd unit of R1, so it follows the resistor corner and temperature as the
+DAC does. The rest then reads 0.676 to 0.724 V at the five corners and the four
+crossings (amp bench, extracted amplifier), and the row now holds at every
+corner instead of at typical alone.
