@@ -140,5 +140,18 @@ replica-record: netlists sar
 flow:
 	tclsh scripts/flow.tcl build/flow
 
+# PLOTS
+# Drawn from the sign-off run in PLOT_RUN and from the records. matplotlib is
+# not on the machine, so it is installed from PyPI into a virtual environment.
+PLOT_RUN ?= build/signoff/parix
+
+.PHONY: plots
+
+plots:
+	@test -f $(PLOT_RUN)/spec/values.csv || { echo "$(PLOT_RUN) holds no sign-off run"; exit 1; }
+	python3 -m venv build/plots/venv
+	build/plots/venv/bin/pip install --quiet matplotlib
+	build/plots/venv/bin/python doc/plots.py $(PLOT_RUN) doc
+
 clean:
 	rm -rf build
