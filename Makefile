@@ -14,9 +14,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # xschem wants a writable ~/.xschem, and runs started together share nothing else
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists sar channel check tests signoff pending crossings replica-record clean
+.PHONY: all netlists sar model channel check tests signoff pending crossings replica-record clean
 
-all: netlists sar layout channel
+all: netlists sar model layout channel
 
 netlists: $(NETLISTS)
 
@@ -42,6 +42,16 @@ $(COSIM): rtl/parix_sar.sv rtl/parix_sar_cosim.sv
 	@test -f build/sar/vl/_obj_dir/Vlng__ALL.a || { cat build/sar/vl/vlnggen.log; exit 1; }
 	cd build/sar/vl && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o \
 	    _obj_dir/verilated_threads.o _obj_dir/Vlng__ALL.a -pthread -o ../parix_sar.so
+
+# MODEL
+# The Verilog-A channel, compiled for ngspice's OSDI loader.
+MODEL_OSDI := build/model/parix_channel.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/parix_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 # Magic draws each block of layout/parix_*.tcl into build/layout/CELL.gds.
@@ -86,7 +96,7 @@ channel: netlists sar
 # failed.
 LONGEST := signoff/parix.toml
 
-signoff: netlists sar
+signoff: netlists sar model
 	@rm -rf build/check && mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -101,7 +111,7 @@ signoff: netlists sar
 	exit $$status
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
-check: netlists sar tests
+check: netlists sar model tests
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
