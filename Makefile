@@ -115,7 +115,7 @@ check: netlists sar model tests
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-tests:
+tests: model
 	tclsh tests/run.tcl
 
 pending:

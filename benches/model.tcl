@@ -33,7 +33,7 @@ proc main {} {
     puts "resp_kvw = [format %.3f $model_resp]"
     puts "transistor_resp_kvw = [format %.3f $transistor_resp]"
     puts "vn_nv = [format %.3f $vn]"
-    puts "nep_pw = [format %.4f [nep_pw $vn $model_resp [dict get $fit gain]]]"
+    puts "nep_pw = [format %.4f [nep_pw $vn $model_resp [dict get $noise gain_100k]]]"
     foreach name {threshold slope_factor conductance gate_base gate_step drain_capacitance
                   return_capacitance return_resistance compare_level return_error lsb gain
                   bandwidth offset readout_noise flicker_corner} {

@@ -323,41 +323,53 @@ proc fit_detector {folder corner readout} {
 
     # slopes of ln g at the operating gate bias
     set gate [lindex $gates 4]
-    lassign [log_slope [file join $folder gate_sweep.txt] $gate 0.01] g gate_slope
-    lassign [log_slope [file join $folder channel_sweep.txt] $ret 0.005] g_channel channel_slope
-    if {$gate_slope <= 0 || $channel_slope >= 0} {
-        error "detector slopes have the wrong sign: gate $gate_slope, channel $channel_slope /V"
-    }
-
-    # Moderate inversion: n from the ratio of the slopes, then x from the gate
-    # slope, d ln g/dVG = sigmoid(x)/(n Vt ln(1 + exp(x))).
-    set vt [expr {$::boltzmann*([dict get $corner temp] + 273.15)/1.602176634e-19}]
-    set n [expr {-$channel_slope/$gate_slope}]
-    set target [expr {$gate_slope*$n*$vt}]
-    set x [solve_rectifier $target]
-    set overdrive [expr {$x*$n*$vt}]
+    set kelvin [expr {[dict get $corner temp] + 273.15}]
+    set detector [detector_parameters [sweep_rows [file join $folder gate_sweep.txt]] \
+        [sweep_rows [file join $folder channel_sweep.txt]] $gate $ret $kelvin]
+    set n [dict get $detector slope_factor]
+    set overdrive [dict get $detector overdrive]
+    set g [dict get $detector g]
+    set x [dict get $detector x]
     set ret_model [expr {[dict get $readout compare_level]/[dict get $readout gain] + 31.5*[dict get $readout lsb] + [dict get $readout return_error]}]
     dict set fit slope_factor $n
     dict set fit threshold [expr {[dict get $fit gate_base] + 4*$step - $ret_model - $overdrive}]
     dict set fit conductance [expr {$g/log(1 + exp($x))}]
     dict set fit detector_g $g
-    dict set fit gate_slope $gate_slope
-    dict set fit channel_slope $channel_slope
     return $fit
 }
 
-# g at a point of a sweep, and the slope of ln g over +-span, from wrdata columns
-proc log_slope {path point span} {
+# Moderate inversion: n from the ratio of the channel-potential and gate
+# slopes of ln g, then x from the gate slope, which is
+# sigmoid(x)/(n Vt ln(1 + exp(x))). Rows are {volts siemens} pairs.
+proc detector_parameters {gate_rows channel_rows gate ret kelvin} {
+    lassign [log_slope $gate_rows $gate 0.01] g gate_slope
+    lassign [log_slope $channel_rows $ret 0.005] g_channel channel_slope
+    if {$gate_slope <= 0 || $channel_slope >= 0} {
+        error "detector slopes have the wrong sign: gate $gate_slope, channel $channel_slope /V"
+    }
+    set vt [expr {$::boltzmann*$kelvin/1.602176634e-19}]
+    set n [expr {-$channel_slope/$gate_slope}]
+    set x [solve_rectifier [expr {$gate_slope*$n*$vt}]]
+    return [dict create slope_factor $n x $x overdrive [expr {$x*$n*$vt}] g $g \
+        gate_slope $gate_slope channel_slope $channel_slope]
+}
+
+proc sweep_rows {path} {
     set rows {}
     foreach line [split [string trim [slurp $path]] \n] {
         lassign $line x y
         if {[string is double -strict $x] && [string is double -strict $y]} {lappend rows [list $x $y]}
     }
-    if {[llength $rows] < 5} {error "$path holds [llength $rows] points"}
+    return $rows
+}
+
+# g at a point of a sweep, and the slope of ln g over +-span
+proc log_slope {rows point span} {
+    if {[llength $rows] < 5} {error "a sweep holds [llength $rows] points"}
     set value [interpolate $rows $point]
     set low [interpolate $rows [expr {$point - $span}]]
     set high [interpolate $rows [expr {$point + $span}]]
-    if {$low <= 0 || $high <= 0 || $value <= 0} {error "$path has no positive conductance near $point V"}
+    if {$low <= 0 || $high <= 0 || $value <= 0} {error "no positive conductance near $point V"}
     return [list $value [expr {(log($high) - log($low))/(2*$span)}]]
 }
 
@@ -436,6 +448,7 @@ proc model_noise {folder corner fit} {
     return [dict create vn_nv [figure $values vn_nv $path] gain_100k [figure $values gain_100k $path]]
 }
 
+# Output noise over responsivity, in pW/rtHz
 proc nep_pw {vn_nv resp_kvw gain} {
     return [expr {$vn_nv*$gain/$resp_kvw}]
 }

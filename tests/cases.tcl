@@ -5,7 +5,20 @@ set known {
     keyed_garbled.sp    fails
     loop_no_crossing.sp fails
     noise_no_source.sp  fails
+    model_fit_known.tcl {slope_factor 1.3 0.01 overdrive 0.254 0.002 conductance_us 755.46 1}
+    model_fit_garbled.tcl fails
 }
+
+# MODEL RECTIFIER
+# Ua^2/(4 Vt) * sigmoid(x)/ln(1 + exp(x)) with x = Vov/(n Vt), times the gain
+# of 10, for 20 mV peak and 200 mV of overdrive at n = 1.3 and 27 C, over 1 uW
+proc rectifier_answer {} {
+    set vt [expr {1.380649e-23*300.15/1.602176634e-19}]
+    set x [expr {0.2/(1.3*$vt)}]
+    set slope [expr {1/(1 + exp(-$x))/(log(1 + exp($x))*$vt)}]
+    return [list resp_kvw [expr {10*0.02**2/4*$slope/1e-6/1e3}] 0.05]
+}
+lappend known model_rectifier.sp [rectifier_answer]
 
 # TWO-POLE LOOP
 # The values of loop_two_pole.sp. rin loads the divider's tap, so the loop

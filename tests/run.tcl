@@ -18,9 +18,11 @@ proc figures {text} {
     return $found
 }
 
+# A .tcl case runs a script of the benches in tclsh
 proc simulate {deck} {
     global cases
-    set status [catch {exec ngspice -b $deck 2>@1} text options]
+    set program [expr {[file extension $deck] eq ".tcl" ? "tclsh" : "ngspice -b"}]
+    set status [catch {exec {*}$program $deck 2>@1} text options]
     set failed [expr {$status != 0 || [regexp -nocase -line {^\s*(error|.*failed!)} $text]}]
     return [list $failed $text]
 }
