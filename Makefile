@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # xschem wants a writable ~/.xschem, and runs started together share nothing else
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists sar model channel check tests signoff pending crossings replica-record clean
+.PHONY: all netlists sar model channel check tests signoff pending crossings replica-record model-records clean
 
 all: netlists sar model layout channel
 
@@ -70,7 +70,7 @@ KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python that h
 layout: $(LAYOUT_GDS)
 
 # Every configuration that simulates a drawn cell reads its GDS.
-channel check signoff crossings replica-record: layout
+channel check signoff crossings replica-record model-records: layout
 
 $(LAYOUT_GDS) &: layout/parix_core.tcl $(LAYOUT_SCRIPTS) layout/extblock.py
 	@mkdir -p build/layout/magic
@@ -128,6 +128,16 @@ crossings: netlists sar
 
 replica-record: netlists sar
 	tclsh scripts/replica_record.tcl
+
+# Model records: responsivity against code and temperature, against available
+# power, and the noise-equivalent power, each with three transistor checks.
+MODEL_RECORDS := model-code-record model-power-record model-nep-record
+.PHONY: $(MODEL_RECORDS)
+
+model-records: $(MODEL_RECORDS)
+
+$(MODEL_RECORDS): model-%-record: netlists sar model layout
+	tclsh scripts/model_record.tcl $*
 
 clean:
 	rm -rf build

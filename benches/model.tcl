@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Verilog-A channel against the transistor channel at one corner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches model_fit.tcl]

@@ -1,5 +1,3 @@
-# Block fits of the Verilog-A channel, and the decks that run it
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 set boltzmann 1.380649e-23
 set run_times {}
@@ -202,7 +200,30 @@ proc fit_readout {folder corner} {
         op
         let out_high_code = v(out)
         print out_high_code
+
+        * OUTPUT SWING
+        * Code 0 and code 63 with the half unit drive the output into each rail.
+        alter vlevel5 dc = 0
         alter vlevel2 dc = 0
+        alter vlevelhalf dc = 0
+        op
+        let out_top = v(out)
+        print out_top
+        alter vlevel5 dc = SUPPLY
+        alter vlevel4 dc = SUPPLY
+        alter vlevel3 dc = SUPPLY
+        alter vlevel2 dc = SUPPLY
+        alter vlevel1 dc = SUPPLY
+        alter vlevel0 dc = SUPPLY
+        alter vlevelhalf dc = SUPPLY
+        op
+        let out_bottom = v(out)
+        print out_bottom
+        alter vlevel4 dc = 0
+        alter vlevel3 dc = 0
+        alter vlevel2 dc = 0
+        alter vlevel1 dc = 0
+        alter vlevel0 dc = 0
 
         * DIVIDERS AT THE CARRIER
         ac lin 1 200meg 200meg
@@ -225,15 +246,20 @@ proc fit_readout {folder corner} {
         meas ac gain_low find response at=1k
         let corner_level = gain_low/sqrt(2)
         meas ac band_edge when response=corner_level fall=1
+        meas ac gain_100k find response at=100k
 
         * INPUT NOISE
         noise v(out) vantenna dec 20 1k 10meg
         setplot previous
         let at10k = abs(frequency/10k - 1) lt 1e-6
         let at100k = abs(frequency/100k - 1) lt 1e-6
+        let at1k = abs(frequency/1k - 1) lt 1e-6
+        let at1meg = abs(frequency/1meg - 1) lt 1e-6
+        let noise_1k = vecmax(inoise_spectrum*at1k)
         let noise_10k = vecmax(inoise_spectrum*at10k)
         let noise_100k = vecmax(inoise_spectrum*at100k)
-        print noise_10k noise_100k
+        let noise_1meg = vecmax(inoise_spectrum*at1meg)
+        print noise_1k noise_10k noise_100k noise_1meg
         .endc
         .end
     } \n]]
@@ -242,9 +268,9 @@ proc fit_readout {folder corner} {
     set values [finish_ngspice [start_ngspice $path]]
 
     set fit [dict create]
-    foreach name {ret_level compare_level gate_level out_middle out_low_code out_high_code
+    foreach name {ret_level compare_level gate_level out_middle out_low_code out_high_code out_top out_bottom
                   drain_capacitance return_capacitance return_conductance channel_resistance
-                  gain_low band_edge noise_10k noise_100k} {
+                  gain_low band_edge gain_100k noise_1k noise_10k noise_100k noise_1meg} {
         dict set fit $name [figure $values $name $path]
     }
     dict with fit {}
@@ -255,6 +281,8 @@ proc fit_readout {folder corner} {
     dict set fit offset [expr {$out_middle/$gain - $ret_level + 32.5*$lsb}]
     dict set fit return_error [expr {$ret_level - $compare_level/$gain - 31.5*$lsb}]
     dict set fit return_resistance [expr {$return_conductance > 1e-6 ? 1/$return_conductance : 1e6}]
+    dict set fit swing_low $out_bottom
+    dict set fit swing_high [expr {[dict get $corner vdd] - $out_top}]
     if {$lsb <= 0} {error "the trim step is not positive: $lsb V"}
     return $fit
 }
@@ -415,7 +443,7 @@ proc fit_noise {fit corner} {
     set remainder [expr {2/(1 + ($edge/$drain_pole)**2) - 1}]
     if {$remainder <= 0} {error "band edge $edge Hz is above the drain pole $drain_pole Hz"}
     return [dict create readout_noise [expr {sqrt($white)}] flicker_corner $corner_hz \
-        bandwidth [expr {$edge/sqrt($remainder)}] swing_low 0.05 swing_high 0.15]
+        bandwidth [expr {$edge/sqrt($remainder)}]]
 }
 
 # The code that the search keeps: a bit stays while out is above vcmp

@@ -1,4 +1,3 @@
-// Parix detector channel, behavioural model for OpenVAF
 `include "constants.vams"
 `include "disciplines.vams"
 
