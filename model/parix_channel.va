@@ -75,8 +75,10 @@ module parix_channel(vdd, vss, rf, ret, out, t0, t1, t2, t3, t4, t5, half);
         // RECTIFIER
         // Vd = -(Us^2 - Ud^2)/4 * n * d ln(g)/dVG, since the carrier moves the
         // channel potential, whose weight is n times that of the gate. In strong
-        // inversion this is n*Ua^2/(4(VG - Vth)), the reference's result with body
-        // effect. The square of the instantaneous carrier averages to half its peak.
+        // inversion this is n*Ua^2/(4(VG - Vth)), which is the result of "Terahertz
+        // detector for imaging in 180-nm standard CMOS process", Section 2, with the
+        // body effect that it leaves out. The square of the instantaneous carrier
+        // averages to half its peak.
         rectifier_gain = sigmoid/(softplus*thermal_voltage);
         source_carrier = V(rf, vss) - V(source_mean, vss);
         drain_carrier = V(drain, vss) - V(drain_mean, vss);
