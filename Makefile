@@ -14,9 +14,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # xschem wants a writable ~/.xschem, and runs started together share nothing else
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists sar channel check tests signoff pending crossings replica-record clean
+.PHONY: all netlists sar model channel check tests signoff pending crossings replica-record model-records clean
 
-all: netlists sar layout channel
+all: netlists sar model layout channel
 
 netlists: $(NETLISTS)
 
@@ -43,6 +43,16 @@ $(COSIM): rtl/parix_sar.sv rtl/parix_sar_cosim.sv
 	cd build/sar/vl && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o \
 	    _obj_dir/verilated_threads.o _obj_dir/Vlng__ALL.a -pthread -o ../parix_sar.so
 
+# MODEL
+# The Verilog-A channel, compiled for ngspice's OSDI loader.
+MODEL_OSDI := build/model/parix_channel.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/parix_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # LAYOUT
 # Magic draws each block of layout/parix_*.tcl into build/layout/CELL.gds.
 # It leaves EXTBlock out of its rppd, which the kit's LVS needs, so KLayout
@@ -60,7 +70,7 @@ KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python that h
 layout: $(LAYOUT_GDS)
 
 # Every configuration that simulates a drawn cell reads its GDS.
-channel check signoff crossings replica-record: layout
+channel check signoff crossings replica-record model-records: layout
 
 $(LAYOUT_GDS) &: layout/parix_core.tcl $(LAYOUT_SCRIPTS) layout/extblock.py
 	@mkdir -p build/layout/magic
@@ -86,7 +96,7 @@ channel: netlists sar
 # failed.
 LONGEST := signoff/parix.toml
 
-signoff: netlists sar
+signoff: netlists sar model
 	@rm -rf build/check && mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -101,11 +111,11 @@ signoff: netlists sar
 	exit $$status
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
-check: netlists sar tests
+check: netlists sar model tests
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-tests:
+tests: model
 	@status=0; tclsh tests/run.tcl || status=1; tclsh tests/flow_reports.tcl || status=1; exit $$status
 
 pending:
@@ -152,6 +162,16 @@ plots:
 	python3 -m venv build/plots/venv
 	build/plots/venv/bin/pip install --quiet matplotlib
 	build/plots/venv/bin/python doc/plots.py $(PLOT_RUN) doc
+
+# Model records: responsivity against code and temperature, against available
+# power, and the noise-equivalent power, each with three transistor checks.
+MODEL_RECORDS := model-code-record model-power-record model-nep-record
+.PHONY: $(MODEL_RECORDS)
+
+model-records: $(MODEL_RECORDS)
+
+$(MODEL_RECORDS): model-%-record: netlists sar model layout
+	tclsh scripts/model_record.tcl $*
 
 clean:
 	rm -rf build
