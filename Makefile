@@ -134,7 +134,8 @@ replica-record: netlists sar
 MODEL_RECORDS := model-code-record model-power-record model-nep-record
 .PHONY: $(MODEL_RECORDS)
 
-model-records: $(MODEL_RECORDS)
+model-records: netlists sar model layout
+	tclsh scripts/model_record.tcl code power nep
 
 $(MODEL_RECORDS): model-%-record: netlists sar model layout
 	tclsh scripts/model_record.tcl $*
