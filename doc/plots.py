@@ -111,6 +111,76 @@ def offsets(run, folder):
     save(figure, folder, "plot_offset.png", "cal/typical mismatch runs of the named run")
 
 
+# RECORDS
+def record_table(path, title):
+    rows, inside, row = [], False, None
+    with open(path) as text:
+        for line in text:
+            if line.startswith(".. list-table::"):
+                if inside:
+                    break
+                inside = line.split("::", 1)[1].strip() == title
+                continue
+            if not inside:
+                continue
+            if line.startswith("   * - "):
+                if row is not None:
+                    rows.append(row)
+                row = [line[7:].strip()]
+            elif line.startswith("     - ") and row is not None:
+                row.append(line[7:].strip())
+    if row is not None and inside:
+        rows.append(row)
+    if len(rows) < 2:
+        raise SystemExit(f"{path} has no table '{title}'")
+    return [[float(cell) for cell in cells] for cells in rows[1:]]
+
+
+def code_record(records, folder):
+    rows = record_table(os.path.join(records, "model_code_record.rst"), "Responsivity of the model")
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for temp in sorted({row[1] for row in rows}):
+        points = sorted((row[0], row[2]) for row in rows if row[1] == temp)
+        axes.semilogy([p[0] for p in points], [p[1] for p in points], "o-", label=f"{temp:.0f} C")
+    axes.axhline(20, color="tab:red", linestyle="--", linewidth=0.8, label="20 kV/W")
+    axes.set_xlabel("overdrive code (Vov = 40 mV x (code + 1))")
+    axes.set_ylabel("responsivity (kV/W)")
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_title("Model responsivity at -30 dBm, typical", fontsize=9)
+    save(figure, folder, "plot_resp_code.png", "model_code_record.rst")
+
+
+def power_record(records, folder):
+    rows = record_table(os.path.join(records, "model_power_record.rst"), "Responsivity of the model")
+    figure, left = plt.subplots(figsize=(6, 3.5))
+    left.plot([row[0] for row in rows], [row[1] for row in rows], "o-", color="tab:blue")
+    left.set_xlabel("available power (dBm)")
+    left.set_ylabel("responsivity (kV/W)", color="tab:blue")
+    right = left.twinx()
+    right.semilogy([row[0] for row in rows], [row[2] for row in rows], "s--", color="tab:orange")
+    right.set_ylabel("output step (mV)", color="tab:orange")
+    left.grid(True, linewidth=0.3)
+    left.set_title("Model responsivity against input power, typical, code 4", fontsize=9)
+    save(figure, folder, "plot_resp_power.png", "model_power_record.rst")
+
+
+def nep_record(records, folder):
+    rows = record_table(os.path.join(records, "model_nep_record.rst"), "Noise of the model")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.loglog([row[0] for row in rows], [row[1] for row in rows])
+    top.axhline(30, color="tab:red", linestyle="--", linewidth=0.8, label="30 nV/rtHz at 100 kHz")
+    top.set_ylabel("input noise (nV/rtHz)")
+    top.legend(fontsize=8)
+    top.grid(True, which="both", linewidth=0.3)
+    bottom.loglog([row[0] for row in rows], [row[2] for row in rows])
+    bottom.set_ylabel("NEP (pW/rtHz)")
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.grid(True, which="both", linewidth=0.3)
+    top.set_title("Model noise and noise-equivalent power, typical, code 4", fontsize=9)
+    save(figure, folder, "plot_noise.png", "model_nep_record.rst")
+
+
 def main():
     if len(sys.argv) < 2:
         raise SystemExit("usage: plots.py RUN_FOLDER [OUTPUT_FOLDER], RUN_FOLDER being build/signoff/parix of the named run")
@@ -119,6 +189,10 @@ def main():
     corners(run, folder)
     loop(run, folder)
     offsets(run, folder)
+    records = os.path.dirname(os.path.abspath(__file__))
+    code_record(records, folder)
+    power_record(records, folder)
+    nep_record(records, folder)
 
 
 if __name__ == "__main__":

@@ -29,8 +29,11 @@ proc signoff_sim {arguments out} {
 proc run_value {out bench name} {
     set runs [glob -nocomplain -directory $out/spec/$bench -type d *]
     if {[llength $runs] != 1} {error "expected one run in $out/spec/$bench, found [llength $runs]"}
-    set values [figures [slurp [lindex $runs 0]/run.log]]
-    return [figure $values $name [lindex $runs 0]/run.log]
+    # A deck's run writes run.log, and a command bench's run command.log
+    set log [lindex $runs 0]/run.log
+    if {![file exists $log]} {set log [lindex $runs 0]/command.log}
+    set values [figures [slurp $log]]
+    return [figure $values $name $log]
 }
 
 set base [file join $folder base]
@@ -83,6 +86,10 @@ proc table_header {out title columns} {
     puts $out ".. list-table:: $title\n   :header-rows: 1\n"
     table_row $out $columns
 }
+# Prose is written indented like the code around it, and leaves it flush left
+proc prose {out text} {
+    puts $out [regsub -all -line {^    } $text {}]
+}
 proc table_row {out cells} {
     puts $out "   * - [lindex $cells 0]"
     foreach cell [lrange $cells 1 end] {puts $out "     - $cell"}
@@ -114,7 +121,7 @@ foreach record $records {
             set points {code0_27 {0 27} code7_m40 {7 -40} code4_125 {4 125}}
 
             set out [open doc/model_code_record.rst w]
-            puts $out "Model responsivity against overdrive code and temperature
+            prose $out "Model responsivity against overdrive code and temperature
     ========================================================
 
     The Verilog-A channel is fitted to the typical corner's blocks at each
@@ -134,7 +141,7 @@ foreach record $records {
                     table_row $out [list $code $temp [format %.1f [dict get $table $temp $code]]]
                 }
             }
-            puts $out "\nThree points are checked against the transistor channel
+            prose $out "\nThree points are checked against the transistor channel
     (\`\`signoff sim signoff/parix.toml channel --corner typical --at ov_code=CODE --at temp=T\`\`).\n"
             table_header $out "Transistor checks" {Code {Temperature (C)} {Model (kV/W)} {Transistors (kV/W)} {Difference (dB)}}
             foreach {label point} $points {
@@ -161,12 +168,12 @@ foreach record $records {
             foreach level {-40 -25 -20} {
                 set power [format %.6g [expr {10**(($level - 30)/10.0)}]]
                 lappend checks [list power_[string map {- m} $level] \
-                    [list channel --corner typical --at pavail=$power]]
+                    [list channel --corner typical --at pavail=$power --at temp=27]]
             }
             set results [transistor_checks $checks]
 
             set out [open doc/model_power_record.rst w]
-            puts $out "Model responsivity against available power
+            prose $out "Model responsivity against available power
     ==========================================
 
     The Verilog-A channel is fitted to the typical corner's blocks and run on the
@@ -185,8 +192,8 @@ foreach record $records {
                 lassign [dict get $table $level] resp step
                 table_row $out [list $level [format %.1f $resp] [format %.1f $step]]
             }
-            puts $out "\nThree points are checked against the transistor channel
-    (\`\`signoff sim signoff/parix.toml channel --corner typical --at pavail=WATTS\`\`).\n"
+            prose $out "\nThree points are checked against the transistor channel
+    (\`\`signoff sim signoff/parix.toml channel --corner typical --at pavail=WATTS --at temp=27\`\`).\n"
             table_header $out "Transistor checks" {{Available power (dBm)} {Model (kV/W)} {Transistors (kV/W)} {Difference (dB)}}
             foreach level {-40 -25 -20} {
                 set model [lindex [dict get $table $level] 0]
@@ -229,7 +236,7 @@ foreach record $records {
             set model_nep [expr {[lindex $model_100k 2]*1e9/$resp}]
 
             set out [open doc/model_nep_record.rst w]
-            puts $out "Model noise-equivalent power
+            prose $out "Model noise-equivalent power
     ============================
 
     The noise-equivalent power is the model's output noise density over its
@@ -252,7 +259,7 @@ foreach record $records {
                 table_row $out [list [format %.4g $frequency] [format %.2f [expr {$input*1e9}]] \
                     [format %.2f [expr {$output*1e9/$resp}]]]
             }
-            puts $out "\nThree points are checked against the transistor channel: the input noise at
+            prose $out "\nThree points are checked against the transistor channel: the input noise at
     1 kHz and 1 MHz from the fit's own noise run of the channel's analog part
     (code held at mid-scale, as in the noise testbench), and the noise-equivalent
     power at 100 kHz from that noise and the transistor channel's responsivity in

@@ -13,6 +13,9 @@ Every analog block is a transistor-level xschem schematic on the kit's
 devices, and the channel above them is plain SPICE with the search logic
 cosimulated in ngspice. The readout core (parix_amp, parix_fb and parix_dac)
 is drawn in Magic Tcl, and every row that simulates it uses its extraction.
+A Verilog-A model of the channel carries the records that are too long for
+CI, and the search logic is placed and routed by the kit's stock OpenROAD
+flow.
 
 ## Block diagram
 
@@ -46,62 +49,22 @@ is drawn in Magic Tcl, and every row that simulates it uses its extraction.
 | parix_afe | spice/parix_channel.sp | the eight cells above, with wire loads between them |
 | parix_channel | spice/parix_channel.sp | vdd vss rf ret out ov0 ov1 ov2 clk rst_n cal done |
 | parix_sar | rtl/parix_sar.sv | clk rst_n cal cmp strobe t[5:0] done |
+| parix_channel (model) | model/parix_channel.va | vdd vss rf ret out t0 t1 t2 t3 t4 t5 half |
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit
-b516b8c (`signoff run signoff/parix.toml`, 2026-12-23). parix_amp, parix_fb and
-parix_dac are simulated on their capacitance-only extraction, and the other
-cells on their schematics with estimated wire loads; signoff's row lines say
-"on the schematic" for every channel row for that reason. Each figure is the
-worst over the corners that the row names, with the corner where it occurs:
-
-| Corner | Process | Supply | Temperature | Passives |
-|---|---|---|---|---|
-| typical | tt | 1.20 V | 27 °C | typical |
-| slow | ss | 1.14 V | 125 °C | wcs |
-| fast | ff | 1.26 V | −40 °C | bcs |
-| slow_cold | ss | 1.14 V | −40 °C | wcs |
-| fast_hot_low | ff | 1.14 V | 125 °C | bcs |
-
-| Row | Limit | Figure | Where | Netlist of the core |
-|---|---|---|---|---|
-| resp_typical | ≥ 20 kV/W | 132.5 kV/W | typical | extracted |
-| resp_typical_cold, resp_typical_hot | ≥ 20 kV/W | 139.6, 121.4 kV/W | typical at −40 and 125 °C | extracted |
-| resp_slow, resp_slow_cold | ≥ 20 kV/W | 123.6, 143.9 kV/W | slow, slow_cold | extracted |
-| resp_fast, resp_fast_hot | ≥ 20 kV/W | 133.6, 111.9 kV/W | fast, fast at 125 °C | extracted |
-| resp_fast_hot_low | ≥ 20 kV/W | 113.0 kV/W | fast_hot_low | extracted |
-| resp_flat_low, resp_flat_high | ≥ 0.8414, ≤ 1.1885 | 0.844, 1.086 | fast at 125 °C, slow_cold | extracted |
-| offset_trimmed | ≤ 0.5 mV | 0.219 mV | typical, 20 samples, ±4 mV start | extracted |
-| offset_trimmed_corners | ≤ 0.5 mV | 0.201 mV | slow, −4 mV start | extracted |
-| offset_trimmed_stretch (stretch) | ≤ 0.25 mV | 0.219 mV | typical, 20 samples | extracted |
-| offset_untrimmed (reported) | sigma | 0.295 mV | typical, 20 samples | extracted |
-| trim_range | ≥ 10 mV | 12.46 mV | slow | extracted |
-| noise_100k | ≤ 30 nV/√Hz | 23.8 nV/√Hz | slow | extracted |
-| bandwidth | ≥ 500 kHz | 1234 kHz | slow | extracted |
-| phase_margin | ≥ 55° | 70.1° | fast_hot_low | extracted |
-| supply_power | ≤ 1.5 mW | 0.617 mW | typical | extracted |
-| startup (2 µs ramp) | ≤ 20 µs | 4.93 µs | slow_cold | extracted |
-| thz_responsivity (reported) | | 124.0 kV/W | typical, match inductor Q of 15 | none (detector alone) |
-| model_agreement, sar_bench, sar_reset, flow_* | | not built | pending | |
-
-The project's own rows in the same run:
-
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| startup_slow_ramp (1 ms ramp) | ≤ 20 µs | 5.31 µs | slow_cold |
-| startup_operating_point | ≤ 40% | 36.2% | fast_hot_low (amplifier bias 13.6 µA against 10 µA) |
-| loop_gain_dc | ≥ 40 dB | 45.0 dB | fast_hot_low |
-| offset_code_edge | ≤ 0.5 mV | 0.191 mV | typical, 3.779 and 3.819 mV start (codes 40 and 41) |
-
-The planted faults are caught: the comparator output reaching the logic
-through an inverter fails offset_trimmed_corners, and the feedback tap drawn
-one unit along the divider's array fails LVS of parix_fb
-(`signoff run signoff/parix_core.toml`).
-
-The block configuration (`signoff run signoff/parix_blocks.toml`) holds each
-cell to its budget in the plan, on schematics except the drawn core, and every
-row of it is met at the five corners in the same CI run.
+The datasheet (doc/datasheet.md) lists every locked row with its figure,
+corner and netlist, the project's own rows, the block rows, the planted
+faults, the model's records and the open items, all from one clean-clone CI
+run. In that run every locked row is met at the five corners: the worst
+responsivity is 111.9 kV/W (fast at 125 °C) against 20 kV/W, the flatness
+0.844 to 1.086 of typical against ±1.5 dB, the trimmed offset 0.204 mV
+against 0.5 mV (so the 0.25 mV stretch row holds too), the noise 23.8 nV/√Hz
+against 30, the bandwidth 1234 kHz against 500, the phase margin 70.1°
+against 55 and the power 0.617 mW against 1.5. The Verilog-A model agrees with
+the transistors within 0.24 dB, the search logic's bench passes its 18 cases
+and its reset test, and the routed logic has no negative slack at either
+Liberty corner and no routing violation.
 
 ## Layout
 
@@ -130,44 +93,50 @@ rendered by KLayout from the built GDS (`make pictures`, layout/render.py):
 ## Build and check
 
 ```
-make                 # netlists, search logic, layout, then the channel bench at typical
+make                 # netlists, search logic, model, layout, then the channel bench at typical
 make check           # own tests, signoff run on each configuration in signoff/, then the pending list
 make layout          # the drawn core into build/layout
+make model           # the Verilog-A channel model into build/model (OpenVAF)
+make sar-bench       # the search logic's bench and reset test through signoff
+make flow            # the stock OpenROAD flow on parix_sar into build/flow
 make pictures        # the layout pictures in doc/
+make plots           # the datasheet's plots from the sign-off run in PLOT_RUN
 make crossings       # block, loop, noise and trim benches at the crossings that CI leaves out
 make replica-record  # responsivity over the 20 mismatch seeds at overdrive codes 0 and 4
+make model-records   # the model's responsivity and noise-equivalent power records
 ```
 
 `make` builds the xschem netlists into build/xschem, compiles the search logic
-for Icarus and for the Verilator cosimulation, draws the core and prints the
-channel's responsivity at typical. `.ci/run` installs what the build uses and
-calls `make check`, which runs the three configurations side by side and
-prints each report whole.
+for Icarus and for the Verilator cosimulation, compiles the model, draws the
+core and prints the channel's responsivity at typical. `.ci/run` installs what
+the build uses and calls `make check`, which runs the three configurations
+side by side and prints each report whole.
 
 ## Records
 
-Two records are too long for CI and are make targets, each written with its
+Records too long for CI are make targets, each written under doc/ with its
 command and date:
 
-- Crossings: every block bench, and the channel's loop, noise and trim
-  benches, at ss 1.26 V −40 °C with wcs passives, tt 1.20 V 27 °C and
-  ss 1.14 V 125 °C with bcs passives, and ff 1.26 V −40 °C with wcs
-  passives. Of 136 rows, four miss,
-  and each stands in signoff/pending: refs_vcmp at ff_wcs (0.7355 V against
-  0.735 V) and the amplifier bench's resting output at tt_bcs, ss_bcs and
-  ff_wcs (0.834, 0.821 and 0.590 V against 0.6 to 0.8 V). The loop, noise and
-  trim rows are met at every crossing.
-- Replica record: the channel's responsivity at typical over the 20 fixed
-  mismatch seeds. Sigma over mean is 7.5% at code 0 (mean 309.8 kV/W) and 9.1%
-  at code 4 (mean 132.7 kV/W, 110.2 to 154.7 kV/W over the samples). A
-  replica threshold error would spread code 0 five times as much as code 4
-  in relative terms, which it does not, so other terms dominate the spread.
-
-Both records ran on the drawn core as it stands, before the channel
-configuration gained rshunt (Design failures, "The planted comparator fault
-went uncaught at fast"). At fast, rshunt moved noise_100k by 0.001 nV/√Hz and
-the trimmed offsets by under 0.002 mV.
-
+- Crossings (doc/crossings.rst): every block bench, and the channel's loop,
+  noise and trim benches, at ss 1.26 V −40 °C with wcs passives, tt 1.20 V
+  27 °C and ss 1.14 V 125 °C with bcs passives, and ff 1.26 V −40 °C with wcs
+  passives. All 136 rows are met. The two misses of the first record (vcmp at
+  ff_wcs and the amplifier bench's resting output) were mended (Design
+  failures, "vcmp left its window at the crossing ff_wcs" and "The
+  amplifier's block bench rested off its window at two crossings").
+- Replica record (doc/replica_record.rst): the channel's responsivity at
+  typical over the 20 fixed mismatch seeds. Sigma over mean is 7.5% at code 0
+  (mean 309.8 kV/W) and 9.1% at code 4 (mean 132.7 kV/W, 110.2 to 154.7 kV/W
+  over the samples). A replica threshold error would spread code 0 five times
+  as much as code 4 in relative terms, which it does not, so other terms
+  dominate the spread. It ran before the vcmp string changed and before the
+  channel configuration gained rshunt, which moved noise_100k by 0.001 nV/√Hz
+  and the trimmed offsets by under 0.002 mV at fast.
+- Model records (doc/model_code_record.rst, doc/model_power_record.rst,
+  doc/model_nep_record.rst): responsivity against overdrive code and
+  temperature, against available power, and the noise-equivalent power, each
+  with three transistor checks. The model reads 4.9 dB high at code 0, and
+  within about 1 dB of the transistors elsewhere (doc/datasheet.md).
 ## Sign-off
 
 The project needs the `signoff` command, which judges every bench against the
@@ -178,37 +147,45 @@ signed off. A run ends SIGNOFF OPEN while items of signoff/pending are still
 failing, and that list gives the reason for each.
 
 In a configuration of kind models, signoff judges a row simulated on a
-schematic as met, with a note. The model, the search logic's own bench and
-reset test, its OpenROAD flow and the datasheet are not built yet and stand in
-signoff/pending.
+schematic as met, with a note, and its row lines say "on the schematic"
+whenever one cell of a run is a schematic. The datasheet names the netlist of
+every figure.
 
 ## Run times
 
-Each bench's wall time for one ngspice run in the CI run above, where the
-runs of all three configurations shared the 8 cores (the block and core
-configurations at the lowest priority):
+Each bench's median wall time for one run in the clean-clone CI run of
+commit 0fd6837, where the model records ran on the same 8 cores:
 
 | Bench | Time per run | Runs in CI |
 |---|---|---|
-| channel | 189 s | 8 |
-| cal | 76 s | 52, and 10 more for the planted fault |
-| startup | 151 s | 5 |
-| power | 64 s | 1 |
-| trim | 31 s | 5 |
-| loop | 12 s | 5 |
-| noise | 9 s | 5 |
-| thz | 1 s | 1 |
+| channel | 215 s | 8 |
+| cal | 101 s | 52, and 10 more for the planted fault |
+| model | 229 s | 5, and 1 more for the planted fault |
+| startup | 200 s | 5 |
+| power | 100 s | 1 |
+| sar | 105 s | 1, and 1 more for the planted fault |
+| flow | 88 s | 1 |
+| trim | 30 s | 5 |
+| loop | 15 s | 5 |
+| noise | 11 s | 5 |
+| thz | 2 s | 1 |
 
-The whole of `.ci/run` on a clean clone took 1098 s (18 min 18 s) of wall time
-and 144 CPU minutes on 8 cores. The channel configuration took 895 s for its
-rows and 146 s for the planted fault. A channel run on the extracted core
-takes about 40% longer than on the schematic, since Magic gives each finger a
-device of its own (Design failures, "CI ran past its 30 minutes once the core
-was extracted").
+That run took 29 min 25 s of wall time and 190 CPU minutes. Its planted
+detector fault reran the model bench at five corners, which model_nep now
+holds at typical alone (Design failures, "The planted detector fault errored
+at fast instead of failing").
 
 ## Tools
 
 The search logic runs in the channel through Verilator (`vlnggen` of ngspice)
 rather than Icarus. The Icarus bridge of ngspice hung one channel run in three
-(Design failures, "Search logic hung the channel run"). `make` compiles the
-logic with Icarus as well, for the reset test that is still to come.
+(Design failures, "Search logic hung the channel run"). The search's own bench
+builds its Verilator library from the RTL of the tree that it runs in, and its
+reset test runs in Icarus.
+
+The model is compiled by OpenVAF and loaded by ngspice as OSDI. The search
+logic is placed and routed by the kit's stock OpenROAD flow (FLOW_HOME), with
+flow/config.mk, flow/parix_sar.sdc and scripts/flow.tcl. The SDC sources
+signoff's sdc.tcl, which gives the port delays against the built clock tree.
+The datasheet's plots are drawn by doc/plots.py with matplotlib, which
+`make plots` installs from PyPI, since the machine lacks it.

@@ -1,0 +1,230 @@
+# Parix terahertz detector channel
+
+Parix is one pixel channel of a terahertz line-scan sensor on IHP SG13G2. An
+unbiased sg13_lv NMOS rectifies the antenna signal fed into its source, and a
+readout with a gain of 100 (40 dB) amplifies the rectified drain voltage. The
+gate is held at a coded overdrive above a replica threshold, so the
+responsivity, which goes as Ua²/(4(VG−Vth)), holds over process and
+temperature without a per-pixel gain table. At start-up a successive-
+approximation search trims the readout's offset through a 6-bit current DAC
+and a StrongARM comparator.
+
+The channel contains a detector (parix_det), a replica gate bias with an rppd
+ladder (parix_gbias), a bias block with a constant-gm branch and flat-I·R
+branches (parix_bias), the `ret` and `vcmp` references (parix_refs), a
+two-stage Miller amplifier (parix_amp) in a gain of 100 set by an rppd divider
+(parix_fb), the trim DAC (parix_dac), the comparator (parix_cmp) and the
+search logic (parix_sar). The amplifier, its divider and the DAC are drawn;
+the other cells are schematics with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Level and use |
+|---|---|---|
+| vdd | supply | 1.14 to 1.26 V |
+| vss | supply | ground |
+| rf | input | antenna, 92 Ω source returned to `ret`; the carrier reaches the detector's source |
+| ret | output | antenna DC return, about 20 mV, decoupled on chip by 12 pF |
+| out | output | readout output, at `vcmp` (about 0.70 V) after calibration, falling with the rectified signal; drives 1 pF |
+| ov2, ov1, ov0 | input | overdrive code, CMOS levels, Vov = 40 mV × (code + 1); code 4 (200 mV) is the operating point |
+| clk | input | search clock, 2 MHz, CMOS levels |
+| rst_n | input | asynchronous reset of the search logic, active low |
+| cal | input | a rising edge starts a calibration |
+| done | output | asserted when the search has ended; it switches in the DAC's half unit |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.14 to 1.26 V |
+| Temperature | −40 to 125 °C |
+| Process | tt, ss and ff, with typical, wcs and bcs passives |
+| Output load | 1 pF |
+| Antenna | 92 Ω, carrier at the detector's source |
+| Search clock | 2 MHz |
+
+## Operation
+
+After the supply rises, the bias block starts and settles within 20 µs. The
+user releases `rst_n` and raises `cal` once the supply has been up for 20 µs,
+with the carrier off. The search sets each bit from t5 down, waits five clocks,
+strobes the comparator and keeps the bit while `out` is above `vcmp`. At 2 MHz
+`done` rises 19.2 µs after `cal` and the code holds until the next `cal`. The
+carrier is applied after `done`, and `out` falls from `vcmp` by the
+rectified signal times the gain.
+
+## Results
+
+Every figure in this section comes from one `.ci/run` on a clean clone of
+commit 0fd6837 (2026-12-23, 8 cores, `signoff run` of each configuration in
+signoff/). parix_amp, parix_fb and parix_dac are simulated on their
+capacitance-only extraction in every row. parix_det, parix_gbias, parix_bias,
+parix_refs and parix_cmp are schematics with estimated wire loads, so
+signoff's own row lines say "on the schematic" for every channel row. The
+Netlist column below names the netlist of each row's figure. Each figure is
+the worst over the corners that its row names.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| typical | tt | 1.20 V | 27 °C | typical |
+| slow | ss | 1.14 V | 125 °C | wcs |
+| fast | ff | 1.26 V | −40 °C | bcs |
+| slow_cold | ss | 1.14 V | −40 °C | wcs |
+| fast_hot_low | ff | 1.14 V | 125 °C | bcs |
+
+### Specification rows
+
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| resp_typical | ≥ 20 kV/W | 132.5 kV/W | typical | extracted core |
+| resp_typical_cold, resp_typical_hot | ≥ 20 kV/W | 139.6, 121.2 kV/W | typical at −40 and 125 °C | extracted core |
+| resp_slow, resp_slow_cold | ≥ 20 kV/W | 123.5, 143.9 kV/W | slow, slow_cold | extracted core |
+| resp_fast, resp_fast_hot | ≥ 20 kV/W | 133.6, 111.9 kV/W | fast, fast at 125 °C | extracted core |
+| resp_fast_hot_low | ≥ 20 kV/W | 113.0 kV/W | fast_hot_low | extracted core |
+| resp_flat_low, resp_flat_high | ≥ 0.8414, ≤ 1.1885 of typical | 0.844, 1.086 | fast at 125 °C, slow_cold | extracted core |
+| offset_trimmed | ≤ 0.5 mV | 0.204 mV | typical, 20 samples, −4 mV start | extracted core |
+| offset_trimmed_corners | ≤ 0.5 mV | 0.198 mV | slow, +4 mV start | extracted core |
+| offset_trimmed_stretch (stretch) | ≤ 0.25 mV | 0.204 mV, met | typical, 20 samples | extracted core |
+| offset_untrimmed (reported) | sigma | 0.315 mV | typical, 20 samples | extracted core |
+| trim_range | ≥ 10 mV | 12.33 mV | slow | extracted core |
+| noise_100k | ≤ 30 nV/√Hz | 23.8 nV/√Hz | slow | extracted core |
+| bandwidth | ≥ 500 kHz | 1234 kHz | slow | extracted core |
+| phase_margin | ≥ 55° | 70.1° | fast_hot_low | extracted core |
+| supply_power | ≤ 1.5 mW | 0.617 mW | typical | extracted core |
+| startup (2 µs ramp) | ≤ 20 µs | 4.87 µs | slow_cold | extracted core |
+| model_agreement | ≤ 1 dB | 0.24 dB | slow_cold | model against the channel with the extracted core |
+| sar_bench | 0 failures | 0 of 18 cases | one run | RTL, model and comparator schematic |
+| sar_reset | 0 unknowns | 0 | one run | RTL in Icarus |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 18.61, 0.339 ns | slow Liberty, 5% derate | routed parix_sar |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 19.45, 0.108 ns | fast Liberty, 5% derate | routed parix_sar |
+| flow_violations | 0 | 0 | one run | routed parix_sar |
+| thz_responsivity (reported) | | 124.0 kV/W | typical, match inductor Q of 15 | detector schematic alone, times 100 |
+
+The model bench fits its parameters at each corner and agrees with the
+transistor channel within 0.063 dB at typical, 0.002 dB at slow, 0.007 dB at
+fast, 0.24 dB at slow_cold and 0.003 dB at fast_hot_low.
+
+### Project rows
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| startup_slow_ramp (1 ms ramp) | ≤ 20 µs | 5.3 µs | slow_cold |
+| startup_operating_point | ≤ 40% | 36.2% | fast_hot_low (amplifier bias above its 10 µA design value) |
+| loop_gain_dc | ≥ 40 dB | 45.0 dB | fast_hot_low |
+| offset_code_edge | ≤ 0.5 mV | 0.191 mV | typical, 3.645 and 3.685 mV start (codes 40 and 41) |
+| model_nep | ≤ 150 pW/√Hz | 14.9 pW/√Hz | typical (model, with 12.5 to 19.5 pW/√Hz at the other corners) |
+
+### Block rows
+
+The block configuration (signoff/parix_blocks.toml) holds every cell to its
+budget at the five corners, and all 32 of its items passed in the same run.
+The drawn core (signoff/parix_core.toml) has zero DRC errors, an LVS match for
+all three cells, and these rows on the extraction of each cell alone:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| amp_gbw | ≥ 60 MHz | 94.8 MHz | slow |
+| fb_ratio | 99 to 101 | 100.0001 | every corner |
+| dac_full_scale | 12.0 to 14.2 µA | 13.09 to 13.14 µA | every corner |
+
+### Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| garbled_comparator | the comparator's output reaches the logic through an inverter | offset_trimmed_corners |
+| done_pulse | `done` falls one clock after it rises, so the half unit switches off again | sar_bench (18 of 18 cases fail) |
+| detector_width_slip | the detector drawn 100 µm wide instead of 1 µm | model_nep (589 pW/√Hz at typical) |
+| fb_tap_slip | the divider's tap drawn one unit along the array | LVS of parix_fb |
+
+## Model
+
+model/parix_channel.va is a continuous-time Verilog-A model of the channel,
+compiled by OpenVAF, with the ports `vdd vss rf ret out t0 t1 t2 t3 t4 t5
+half` (parix_channel's analog pins and the trim code that the search logic
+drives) and the overdrive code, temperature and untrimmed offset as
+parameters. It contains these equations:
+
+- Channel conductance g = G·ln(1 + exp(x)), with x = Vov/(n·Vt), which runs
+  from weak to strong inversion.
+- Rectified drain voltage ΔV = (Us² − Ud²)/4 · n · d ln(g)/dVG, which is
+  n·Ua²/(4(VG − Vth)) in strong inversion ("Terahertz detector for imaging in
+  180-nm standard CMOS process", Section 2, with the body effect that it
+  leaves out). The instantaneous source and drain carriers are squared, so
+  the bench's keyed 200 MHz carrier drives the model as it drives the
+  transistors.
+- The source divider (92 Ω and the `ret` decoupling against the channel) and
+  the drain divider (the drain capacitance against the channel).
+- The readout gain and its pole, the trimmed offset (input offset, DAC code
+  and half unit with their LSB, `ret` and `vcmp`), and soft clipping at the
+  output swing.
+- Input noise, white and 1/f, and the channel's thermal noise 4kT·g.
+
+The model bench (benches/model.tcl) fits the parameters at each corner from
+block simulations through signoff's header and netlist, with the drawn cells
+extracted: the gate bias and the detector's conductance against gate voltage
+for G, n and the threshold, and the channel's analog part with its code held
+for the gain, pole, trim LSB, `ret`, `vcmp`, the output swing and the noise.
+It then runs the model and the transistor channel on the same keyed carrier at
+−30 dBm. At typical the fit gave n = 1.146, a readout gain of 99.81, an LSB of
+0.411 mV at the input, a closed-loop pole of 1.89 MHz and a white readout noise
+of 15.7 nV/√Hz with its 1/f corner at 32.7 kHz.
+
+### Records
+
+The records run on the model at typical, fitted at each temperature, and each
+checks three points against the transistor channel (`make model-records`,
+2026-12-23, extracted core).
+
+- Responsivity against code and temperature (doc/model_code_record.rst): at
+  code 4 the model gives 139.2, 131.6 and 118.0 kV/W at −40, 27 and 125 °C,
+  and every code stays above 64 kV/W. The transistor checks differ by
+  −0.23 dB (code 4, 125 °C) and −1.02 dB (code 7, −40 °C), and by +4.91 dB at
+  code 0 and 27 °C (545 against 310 kV/W). The model's interpolation reads
+  high in weak inversion, so figures below code 2 are not to be taken from it.
+- Responsivity against available power (doc/model_power_record.rst): flat
+  within 0.5 dB from −50 to −23 dBm, then compressed as the output reaches
+  its swing (66.6 kV/W at −20 dBm). The transistor checks differ by −0.01,
+  +0.07 and −0.52 dB at −40, −25 and −20 dBm.
+- Noise-equivalent power (doc/model_nep_record.rst): 14.9 pW/√Hz at
+  100 kHz against 14.8 pW/√Hz from the transistors' noise and responsivity.
+  The model's input noise reads 12.6% high at 1 kHz and 15.2% high at 1 MHz.
+
+## Area and layout
+
+The drawn core is written by layout/parix_core.tcl from the kit's Magic
+device generators. The areas are the bounding boxes that signoff reports.
+
+| Cell | Area | Matching |
+|---|---|---|
+| parix_amp | 33,572 µm² | common-centroid input pair with dummies, unit arrays for the sources and sinks |
+| parix_fb | 1,889 µm² | R1 at the centre of R2's units in one row with dummy ends |
+| parix_dac | 9,968 µm² | common-centroid unit array in a ring of dummies |
+
+The search logic, routed by the stock OpenROAD flow, has 108 cells (21
+flip-flops) in 1,802 µm² of cell area on a 108.6 × 108.6 µm die at 30%
+utilisation.
+
+![parix_amp](layout_parix_amp.png)
+![parix_fb](layout_parix_fb.png)
+![parix_dac](layout_parix_dac.png)
+
+## Plots
+
+The plots are drawn by doc/plots.py (`make plots`) from the spec/values.csv
+and run folders of the CI run named above, and from the model's records.
+
+![Responsivity over the corners](plot_resp_corners.png)
+![Loop gain at typical](plot_loop.png)
+![Offset before and after trim](plot_offset.png)
+![Model responsivity against code and temperature](plot_resp_code.png)
+![Model responsivity against input power](plot_resp_power.png)
+![Model noise and noise-equivalent power](plot_noise.png)
+
+## Open items
+
+signoff/pending is empty: every locked row is met. The specification leaves a differential cross-coupled detector pair and a
+multi-pixel column for later. parix_det, parix_gbias, parix_bias, parix_refs
+and parix_cmp are not drawn, since the specification lays out only the
+amplifier, its divider and the DAC, so every channel figure is on those
+schematics with estimated wire loads. ngspice has no periodic noise analysis,
+so the comparator's noise during calibration is not simulated.
