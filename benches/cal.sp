@@ -5,9 +5,19 @@ Parix channel calibration: offset after the search, from a given starting offset
 
 .param start_offset=0
 .param rant=92
-.param tstep=44u                       $ 1 mV gain step on the antenna
 
-.csparam supply={vdd} start={start_offset}
+* TIMELINE
+* cal rises at 0.6 us, the search starts on the third rising clock edge after
+* it, at 1.75 us, and each of its six bits takes WAIT + 1 = 3 clocks
+* (rtl/parix_sar.sv), so done rises at 10.75 us. The output with the half
+* unit is read from 0.75 us after done, and the gain from a 1 mV step on the
+* antenna.
+.param tdone=10.75u
+.param tread={tdone+0.75u}
+.param tstep={tread+0.5u}
+.param tstop={tstep+1.5u}
+
+.csparam supply={vdd} start={start_offset} tdone={tdone} tread={tread} tstep={tstep} tstop={tstop}
 
 xchannel vdd 0 rf ret out ov0 ov1 ov2 clk rst_n cal done parix_channel
 
@@ -22,7 +32,17 @@ rantenna antenna rf {rant}
 
 .control
 set num_threads=1
-tran 5n 47u 0 50n uic
+option noinit
+
+* A failed operating point must stop the run. ngspice would otherwise fall back
+* to a transient from zero and leave the latches and the bias core undecided.
+optran 1 1 1 0 10u 0
+tran 5n $&tstop 0 50n
+
+* ANALYSIS TIME
+* It is printed in the log for the bench's CPU budget.
+rusage time
+
 .include measure/cal.inc
 .endc
 .end

@@ -8,7 +8,7 @@ Parix channel responsivity: start-up, calibration, then a keyed 200 MHz carrier 
 .param rant=92
 .param vpeak={sqrt(8*rant*pavail)}
 .param fcarrier=200meg
-.param tkey=42u khalf=2.5u tavg=1u     $ keying from 42 us, off half first
+.param tkey=11u khalf=2.5u tavg=1u     $ keying from 11 us, off half first
 .param tfine=1.5u                      $ settling and averaging of the on window
 
 xchannel vdd 0 rf ret out ov0 ov1 ov2 clk rst_n cal done parix_channel
@@ -26,10 +26,18 @@ rantenna antenna rf {rant}
 vtick tick 0 pulse(0 0 {tkey+2*khalf-tfine} 1n 1n 1n 4n {tfine/4n})
 
 .save v(out) v(done) v(key)
-.tran 5n {tkey+3*khalf} 0 50n uic
+
+* TIMELINE
+* done rises at 10.75 us (benches/cal.sp), so the first off window starts
+* 1.75 us after it, once the half unit has settled.
+.tran 5n {tkey+3*khalf} 0 50n
 
 .control
 set num_threads=1
+option noinit
+
+* A failed operating point must stop the run, as in benches/cal.sp.
+optran 1 1 1 0 10u 0
 
 * The .tran line runs once, after this section. A run command here would
 * simulate the whole channel a second time.

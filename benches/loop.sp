@@ -1,4 +1,4 @@
-Parix readout loop: closed-loop bandwidth from the antenna and loop gain at the amplifier input
+Parix readout loop: closed-loop bandwidth from the antenna and loop gain at the amplifier input, at rest and with out at 0.70 and 0.25 V
 
 .include ../spice/parix_channel.sp
 .include common/static.inc
@@ -19,5 +19,8 @@ save v(out) v(inn) v(fbn) i(vinj)
 
 * The loop gain curve is kept in the run's folder for the datasheet.
 wrdata loop_curve.txt tmag tphase
+
+.include measure/levels.inc
+.include measure/loop_levels.inc
 .endc
 .end

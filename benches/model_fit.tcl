@@ -110,8 +110,10 @@ proc channel_deck {folder name corner card} {
                     ".param vdd=[dict get $corner vdd]" {*}$card
             }
         } elseif {[regexp {^\.include\s+(\S+)} $line -> include]} {
-            set text [slurp [file join $benches $include]]
-            lappend deck {*}[override_params [split $text \n] $overrides]
+            set text [split [slurp [file join $benches $include]] \n]
+            # The bias seeds of the controls name transistor nodes, which the model lacks.
+            if {$card ne ""} {set text [lsearch -all -inline -not -regexp $text {^\.nodeset}]}
+            lappend deck {*}[override_params $text $overrides]
         } else {
             lappend deck {*}[override_params [list $line] $overrides]
         }
@@ -294,11 +296,11 @@ proc fit_detector {folder corner readout} {
     set ret [dict get $readout ret_level]
     set deck [list "Parix model fit: gate bias and detector conductance" {*}[header_lines $corner] \
         "vdd vdd 0 {vdd}" "vss vss 0 0" \
-        "xbias vdd vss iamp igb idac iref parix_bias" "vamp vdd iamp 0" "vdac vdd idac 0" \
+        "xbias vdd vss iamp igb idac iref iptat pg pg parix_bias" "vamp vdd iamp 0" "vdac vdd idac 0" \
         "xrefs vdd vss iref ret vcmp parix_refs" \
         "vcode0 c0 vss 0" "vcode1 c1 vss 0" "vcode2 c2 vss 0" \
         "rcode0 c0 ov0 1k" "rcode1 c1 ov1 1k" "rcode2 c2 ov2 1k" \
-        "xgbias vdd vss igb ret ov0 ov1 ov2 vg parix_gbias" \
+        "xgbias vdd vss igb ret ov0 ov1 ov2 vg iptat parix_gbias" \
         "* PROBE DETECTOR, 1 mV ACROSS" \
         "vprobe_gate probe_gate vss 0.7" "vprobe_channel probe_channel vss $ret" \
         "vprobe_source probe_source probe_channel 0.5m" "vprobe_drain probe_drain probe_channel -0.5m" \

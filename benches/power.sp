@@ -5,6 +5,13 @@ Parix channel supply power after calibration
 
 .param rant=92
 
+* TIMELINE
+* done rises at 10.75 us (benches/cal.sp), and the supply current is averaged
+* over the two clock periods from 0.75 us after it.
+.param tread=11.5u
+.param tstop={tread+1u}
+.csparam tread={tread} tstop={tstop}
+
 xchannel vdd 0 rf ret out ov0 ov1 ov2 clk rst_n cal done parix_channel
 
 * ANTENNA
@@ -15,7 +22,15 @@ rantenna antenna rf {rant}
 
 .control
 set num_threads=1
-tran 5n 44u 0 50n uic
+option noinit
+
+* A failed operating point must stop the run, as in benches/cal.sp.
+optran 1 1 1 0 10u 0
+tran 5n $&tstop 0 50n
+
+* ANALYSIS TIME
+* It is printed in the log for the bench's CPU budget.
+rusage time
 
 .include measure/power.inc
 .endc

@@ -21,7 +21,7 @@ set lsb 0.41e-3           ;# nominal trim step at the amplifier input, for spaci
 set comparator_sigma 5e-3 ;# budget of the comparator's offset
 set clock_period 500e-9
 set cal_at 2.1e-6
-set stop 23e-6
+set stop 14e-6
 set done_limit 20e-6
 set starts {-16e-3 -12e-3 -6e-3 -2e-3 2e-3 6e-3 12e-3 16e-3}
 set edge_codes {1 16 32 48 63}

@@ -334,3 +334,130 @@ reruns of the model bench also added 471 s to the run, after the rows, and CI
 took 29 min 25 s. Fix: model_nep holds at typical alone, with the reason in
 its row. The model bench still prints the figure at every corner, and its
 records give it over temperature.
+
+The PTAT sink put its own noise on ret
+--------------------------------------
+
+Once the PTAT share of igb was sunk at the replica's top node, refs_noise
+read 4.63 nV/√Hz at typical instead of 3.85 (refs bench, schematic). The
+sink's current noise reached `ret` through the replica without the filter
+that the gate bias has on its ladder mirror. Fix: the sink's gate is filtered
+(1.3 MΩ strips and 5.4 pF, about 23 kHz), and refs_noise reads 3.92 nV/√Hz.
+
+A filtered sink in the bias core missed the settling row
+--------------------------------------------------------
+
+With the sink and its filter (1.3 MΩ, 2.7 pF) inside parix_bias,
+bias_settle read 16.8 to 28.2 µs and missed 20 µs at three corners (bias
+bench, schematic), because the filter settled after the core. Fix: the sink
+and its filter moved into parix_gbias, where the existing fast-start timer
+also shorts this filter during start-up.
+
+The replica on the flat share lost the overdrive
+------------------------------------------------
+
+With only the flat share of igb through the replica, code 4 gave 180.5 mV at
+typical instead of 195 mV (gbias bench, schematic), since the replica's VGS
+falls at 0.72 of its old current. Three ladder offset units more brought
+typical back to 190.2 mV, but slow and fast_hot_low read 183.9 and 187.9 mV
+against the 192 mV floor, because the replica's current no longer rose with
+temperature. Fix: igb carries a larger PTAT share (MPP 2.65 µm, 1.06 of the
+Q3 current) and a smaller flat share (MPLF 8.03 µm), with 3.5 offset units.
+The overdrive then reads 193.9 to 204.2 mV over the five corners. Three
+replica units instead of four were also tried (192.3, 186.4, 205.1, 200.6
+and 191.5 mV) and left, since they raise the replica's mismatch.
+
+ret fell with the PTAT share taken out
+--------------------------------------
+
+The sink took about 1.8 µA out of ret's bottom resistor, so ret fell from
+20.22 to 19.03 mV at typical, the trim centre moved by 1.35 mV, trim_range
+read 11.76 mV at slow and refs_ret 18.55 mV at slow_cold (trim and refs
+benches). Fix: the bottom resistor is a fifth plus a sixth of a unit instead
+of a seventh (0.367 unit), and ret reads 19.84 to 20.79 mV over the corners.
+
+The readout's top mirror had no room at fast, hot and low supply
+----------------------------------------------------------------
+
+Inside the channel at fast_hot_low the self-biased PMOS cascode mirror left
+its cascode M11 at −21 mV of Vds − Vdsat and the mirror M9 at 39 mV, since
+Vsg9 had only 18 mV over both saturation voltages. The follower sink MFS sat
+at −6.5 mV, because a device gated at vbn needs about 0.25 V while g6 sits
+near 0.24 V, and the input pair and the sinks had 21 and 44 mV, since iamp is
+37% above its design value there and the tail is only 0.54 V above ground.
+Fix: the top mirror is a plain diode mirror with a cascode (M12) on the
+output side only, MFS is mirrored from a diode of its own (MNBF through MBF,
+0.8 µm long), the sink units are three times wider with a seven-unit cascode
+string, and the branch current is 10 µA. The least figure is then 52.1 mV at
+fast_hot_low (headroom bench, extracted amplifier).
+
+The plain top mirror lost open-loop gain
+----------------------------------------
+
+Without cascodes the first try read amp_a0 of 79 to 80 dB at fast_hot_low
+against 80 dB (amp bench). Fix: the output-side cascode M12 and the smaller
+branch current raise ro at the folding node, and amp_a0 reads 85.0 dB there.
+
+Loop gain fell under 40 dB with the output at 0.25 V
+----------------------------------------------------
+
+With the output device 1 µm long the loop gain at DC read 39.8 dB at
+fast_hot_low with `out` at 0.25 V (loop bench, extracted amplifier), since M6
+comes near triode there and its ro falls. Fix: M6 is 2 µm long and the pair
+wider, and the figure reads 41.8 dB.
+
+Layout faults of the redrawn amplifier
+--------------------------------------
+
+The first redraw of parix_amp drew three faults. An end track of the cascode
+string above the resistors' top contacts shorted one unit, so LVS counted six
+units against seven. The cz and out columns came 0.15 µm from the vdd column,
+and a vss via stack landed beyond a short tap strip (Metal1 area). Fix: the
+output row's tracks were reordered, Cc moved clear of the vdd column, and
+every NMOS tap strip runs to the widest NMOS row. A 0.5 µm follower sink was
+tried first, but at that length the kit's MOS generator puts a Metal2 gate
+contact at both ends of each finger, each under the Metal2 minimum area, so
+the pair is 0.8 µm long.
+
+The search settled slower than the loop's bandwidth
+---------------------------------------------------
+
+With the calibration started from the operating point and fewer clocks a
+bit, the first trial (code 32) still came from code 0 and the output rail.
+After a step that clips the output the readout settles with a tail of about
+0.45 µs, not the 129 ns of its 1.23 MHz bandwidth, and even with five clocks
+of wait the search found code 31 (+0.231 mV) from a start of 0 at typical.
+Fix: reset leaves the code at mid-scale, the first code on trial, so the
+first decision needs no step and the later trials of a near-zero offset are
+small steps that settle in two clocks (WAIT = 2). The search block bench's
+stand-in now has the readout's 1.23 MHz pole, with which WAIT = 1 misses
+search_code at typical and slow, so the row guards the settling.
+
+A calibration run stayed over its 60 s budget
+---------------------------------------------
+
+Starting from the operating point alone took a calibration run at typical
+from 146 to 106 CPU seconds, since each clock edge costs about 31 steps and
+each strobe about 120, and device evaluation takes 85% of the time. Three
+waits were tried: WAIT = 3 gave 95 s, and WAIT = 2 (landed) 103 s at typical
+and 93 s at slow against 161 and 141 s before, all measured side by side on
+a loaded machine. A 250 ns cap on the step saved 1.3% of the steps, and 1 ns
+clock edges added 16% of the iterations, so neither landed.
+
+The garbled comparator read as an absurd offset
+-----------------------------------------------
+
+On the copy with the planted comparator fault the calibration measure read a
+gain of 0.001 and an offset of 5.46e5 mV, so the fault was caught only
+through a gain that had collapsed. Fix: the measure gives an offset only when
+the gain from the 1 mV step lies in 90 to 110 and `done` is high when the
+code is read, and otherwise says why it gives none, so the row fails.
+
+rshunt has a new reason
+-----------------------
+
+With the supply ramp gone from the calibration runs, the garbled copy at
+fast finishes without rshunt, and so does start-up at slow_cold (4.915 and
+5.5 µs). The garbled copy at slow from +4 mV still stops without it, now on
+a singular matrix at nodes of the extracted feedback divider during its
+operating point, so rshunt stays with that reason.

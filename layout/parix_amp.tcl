@@ -3,29 +3,28 @@
 # finger_width wide unless its entry gives w.
 
 set finger_width 20
-set source_unit {l 4 fingers 2}          ;# MD MBN MBC MT[*] M7[*]
-set tail_units 16
-set load_units 20
-set pair {w 12.5 l 2 fingers 16}         ;# M1 and M2 each
-set top_mirror {l 4 fingers 4}           ;# M9 and M10 each
-set top_cascode {l 1 fingers 2}          ;# M11 and M12 each
-set top_replica {w 5 l 1 fingers 1}      ;# MPBP
+set source_unit {l 4 fingers 2}          ;# MD MBN MBC MBF MT[*] M7[*]
+set tail_units 18
+set load_units 14
+set pair {w 15 l 2 fingers 16}         ;# M1 and M2 each
+set top_mirror {w 15 l 4 fingers 4}      ;# M9 and M10 each
+set top_cascode {l 1 fingers 8}          ;# M12
 set bottom_cascode {l 8 fingers 8}       ;# M3C and M4C each
-set sink_unit {w 10 l 8 fingers 2}       ;# MNBN MNBP MFS M3[*] M4[*]
+set sink_unit {w 15 l 8 fingers 4}       ;# MNBN M3[*] M4[*]
 set sink_units 10                        ;# M3 and M4 each
-set output {w 10 l 3 fingers 24}        ;# M6
-set follower {w 10 l 4 fingers 1}        ;# MF
-set bottom_replica {w 10 l 2 fingers 1}  ;# MNBC
-set resistor {w 1 l 7.5}                 ;# RC RP RZ unit
-set rc_units 9
-set rp_units 7
+set output {w 10.25 l 2 fingers 16}     ;# M6
+set follower {w 10 l 2.5 fingers 1}      ;# MF
+set follower_sink {w 10 l 0.8 fingers 4} ;# MNBF and MFS each
+set bottom_replica {w 12 l 2 fingers 1}  ;# MNBC
+set resistor {w 1 l 7.5}                 ;# RC RZ unit
+set rc_units 7
 set cc_side 27
 
 # Unit arrays
 set source_rows 2
-set source_columns 20
+set source_columns 18
 set sink_rows 3
-set sink_columns 8
+set sink_columns 7
 set pair_dummies 1                       ;# fingers at each end of a pair row
 
 # GENERATOR FEATURES
@@ -608,22 +607,29 @@ set base 0.0
 # SINK ROWS
 
 set half_sinks [expr {$sink_units / 2}]
-set roles [deal $sink_rows $sink_columns {MFS MNBN MNBP dummy} [list s3 $half_sinks s4 $half_sinks]]
+set roles [deal $sink_rows $sink_columns {MNBN} [list s3 $half_sinks s4 $half_sinks]]
 for {set row [expr {$sink_rows - 1}]} {$row >= 0} {incr row -1} {
-    set drains [array_row $roles $row $sink_columns {MFS g6 MNBN vbn MNBP vcp dummy vss s3 s3 s4 s4}]
+    set drains [array_row $roles $row $sink_columns {MNBN vbn s3 s3 s4 s4}]
     set segments [list [rail_segment n [dict get $sink_unit l] vss vbn $drains [dict get $sink_unit fingers] [dict get $sink_unit w]]]
-    set sink_right [draw_row sink$row n $base $segments {vss s3 vbn g6 vcp s4}]
+    set sink_right [draw_row sink$row n $base $segments {vss s3 vbn s4}]
     set base [next_base sink$row]
 }
 
 # OUTPUT ROW
+# MNBF and MFS share one segment, interleaved two fingers at a time.
 
+set follower_units [expr {[dict get $follower_sink fingers] / 2}]
+set follower_drains {}
+foreach kind [interleave $follower_units] {
+    lappend follower_drains [dict get {A vbf B g6} $kind]
+}
 set segments [list \
     [rail_segment n [dict get $output l] vss g6 [lrepeat [expr {[dict get $output fingers] / 2}] out] 2 [dict get $output w]] \
     [run_segment n [dict get $bottom_replica l] vss xc xc [dict get $bottom_replica fingers] [dict get $bottom_replica w]] \
-    [run_segment n [dict get $follower l] g6 vdd d2 [dict get $follower fingers] [dict get $follower w]]]
-set output_right [draw_row output n $base $segments {vss out vdd g6 xc vcn vcp yp d2 cz}]
-set resistors_right [draw_resistors output [expr {$output_right + 2.0}] [list vcn xc $rc_units yp vcp $rp_units cz d2 1]]
+    [run_segment n [dict get $follower l] g6 vdd d2 [dict get $follower fingers] [dict get $follower w]] \
+    [rail_segment n [dict get $follower_sink l] vss vbf $follower_drains 2 [dict get $follower_sink w]]]
+set output_right [draw_row output n $base $segments {vss out g6 xc vbf d2 vdd vcn cz}]
+set resistors_right [draw_resistors output [expr {$output_right + 2.0}] [list vcn xc $rc_units cz d2 1]]
 set base [next_base output]
 
 # NMOS CASCODES
@@ -638,22 +644,20 @@ lappend segments [dummy_segment n $l vss 1]
 draw_row cascode n $base $segments {vss s3 d1 vcn d2 s4}
 set base [expr {[next_base cascode] + $region_gap}]
 
-# PMOS MIRROR AND CASCODES
+# PMOS MIRROR AND CASCODE
+# M9 (d1) and M10 (t2) interleave on one rail segment, and M12 has a
+# dummy at each end.
 
 set drains {}
 foreach kind [interleave [expr {[dict get $top_mirror fingers] / 2}]] {
-    lappend drains [dict get {A t1 B t2} $kind]
+    lappend drains [dict get {A d1 B t2} $kind]
 }
-set segments [list [rail_segment p [dict get $top_mirror l] vdd d1 $drains 2]]
+set segments [list [rail_segment p [dict get $top_mirror l] vdd d1 $drains 2 [dict get $top_mirror w]]]
 set l [dict get $top_cascode l]
 lappend segments [dummy_segment p $l vdd 1]
-foreach item [runs [interleave [dict get $top_cascode fingers]]] {
-    lassign $item kind length
-    lappend segments [run_segment p $l {*}[dict get {A {t1 d1} B {t2 d2}} $kind] vcp $length]
-}
+lappend segments [run_segment p $l t2 d2 vcn [dict get $top_cascode fingers]]
 lappend segments [dummy_segment p $l vdd 1]
-lappend segments [run_segment p [dict get $top_replica l] vdd yp yp [dict get $top_replica fingers] [dict get $top_replica w]]
-draw_row top p $base $segments {vdd yp t1 d1 t2 d2}
+draw_row top p $base $segments {vdd d1 t2 d2}
 set base [next_base top]
 
 # INPUT PAIR
@@ -687,11 +691,11 @@ foreach row {0 1} {
 
 # SOURCE UNITS
 
-set roles [deal $source_rows $source_columns {MD MBN MBC dummy} [list T [expr {$tail_units / 2}] O [expr {$load_units / 2}]]]
+set roles [deal $source_rows $source_columns {MD MBN MBC MBF} [list T [expr {$tail_units / 2}] O [expr {$load_units / 2}]]]
 for {set row 0} {$row < $source_rows} {incr row} {
-    set drains [array_row $roles $row $source_columns {MD ib MBN vbn MBC vcn dummy vdd T tail O out}]
+    set drains [array_row $roles $row $source_columns {MD ib MBN vbn MBC vcn MBF vbf T tail O out}]
     set segments [list [rail_segment p [dict get $source_unit l] vdd ib $drains [dict get $source_unit fingers]]]
-    draw_row source$row p $base $segments {vdd tail ib vbn vcn out}
+    draw_row source$row p $base $segments {vdd tail ib vbn vcn vbf out}
     set base [next_base source$row]
 }
 
@@ -704,12 +708,17 @@ dict for {name info} $state::rows {
     set right_edge [expr {max($right_edge, [dict get $info right])}]
 }
 set vdd_right [expr {$right_edge + 1.2}]
+# Every NMOS tap strip runs to the widest NMOS row, so that a vss column
+# over the sinks lands on each of them.
+set nmos_right $resistors_right
+foreach name $nmos_rows {
+    set nmos_right [expr {max($nmos_right, [row_value $name right])}]
+}
 foreach name $row_names {
     if {$name in $well_rows} {
         tap_row $name [expr {$vdd_left - 0.4}] [expr {$vdd_right + 0.4}]
     } else {
-        set end [expr {$name eq "output" ? $resistors_right : [row_value $name right]}]
-        tap_row $name [expr {$vss_left - 0.4}] [expr {$end + 0.5}]
+        tap_row $name [expr {$vss_left - 0.4}] [expr {$nmos_right + 0.5}]
     }
 }
 # The source rows are 20 um tall, so the top one gets a second tap strip
@@ -727,7 +736,9 @@ paint_box nwell [expr {$vdd_left - 0.9}] [expr {[row_value top base] - 0.5}] \
 
 set cap [device cap_cmim w $cc_side l $cc_side]
 set cap_size [expr {$cc_side + 1.2}]
-set cap_x [expr {$sink_right + 3.0}]
+# Its out and cz columns pass the well rows, so it stands clear of the vdd
+# column at their right.
+set cap_x [expr {max($sink_right, $vdd_right) + 3.5}]
 set cap_y [expr {[row_value sink2 base] + 1.0}]
 if {$cap_y + $cap_size > [row_value output base] - 0.5} {
     error "Cc is taller than the sink rows"
@@ -759,7 +770,7 @@ column vss $vss_left $nmos_rows 0.6
 place_column vss [expr {$sink_right / 2.0}] $nmos_rows 0.6
 column out $out_x all
 column cz $cz_x all
-foreach net {d1 vcp yp xc d2 g6 vcn vbn ib inn inp tail s3 s4} {
+foreach net {d1 xc d2 g6 vbf vcn vbn ib inn inp tail s3 s4} {
     place_column $net [centre_of $net] all
 }
 check_buses

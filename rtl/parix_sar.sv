@@ -12,7 +12,7 @@ module parix_sar (
     output logic       done
 );
 
-  localparam int unsigned WAIT = 5;  // clocks of settling before each strobe
+  localparam int unsigned WAIT = 2;  // clocks of settling before each strobe
 
   // CAL SYNCHRONISER
   // A cal already high when rst_n is released counts as a request, because
@@ -29,7 +29,10 @@ module parix_sar (
 
   // SEARCH
   // cmp is not synchronised. It is sampled as strobe falls, and the
-  // comparator's latch has then held it for a whole clock.
+  // comparator's latch has then held it for a whole clock. Reset leaves the
+  // code at mid-scale, the first code on trial, so that the first decision
+  // needs no step of the readout. A step that clips the output settles with
+  // a tail of about 0.5 us, far slower than the loop's bandwidth suggests.
   logic       busy;
   logic [5:0] bit_mask;  // one-hot, the bit under test
   logic [2:0] count;
@@ -40,7 +43,7 @@ module parix_sar (
       bit_mask <= 6'b000000;
       count    <= 3'd0;
       strobe   <= 1'b0;
-      t        <= 6'b000000;
+      t        <= 6'b100000;
       done     <= 1'b0;
     end else if (start) begin
       busy     <= 1'b1;

@@ -5,9 +5,9 @@
 * readout loop between it and the amplifier input (inn). Every other user joins
 * the two.
 .subckt parix_afe vdd vss rf ret out ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 half strobe q inn fbn
-xbias vdd vss iamp igb idac iref parix_bias
+xbias vdd vss iamp igb idac iref iptat pg pg parix_bias
 xrefs vdd vss iref ret vcmp parix_refs
-xgbias vdd vss igb ret ov0 ov1 ov2 vg parix_gbias
+xgbias vdd vss igb ret ov0 ov1 ov2 vg iptat parix_gbias
 xdet rf vg det vss parix_det
 xamp vdd vss iamp det inn out parix_amp
 xfb out fbn vss parix_fb
@@ -26,6 +26,7 @@ xcwbias1 iamp vss cparasitic C=10f
 xcwbias2 igb vss cparasitic C=10f
 xcwbias3 idac vss cparasitic C=10f
 xcwbias4 iref vss cparasitic C=10f
+xcwbias5 iptat vss cparasitic C=10f
 .ends
 
 * CHANNEL WITH ITS SEARCH LOGIC

@@ -7,7 +7,11 @@ set known {
     noise_no_source.sp  fails
     cal_trimmed.sp      {code 41 0 gain 100 0.01 lsb_mv 0.4 0.001 offset_mv 0.15 0.001 offset_abs_mv 0.15 0.001 offset_pre_mv 0.95 0.001}
     cal_below.sp        {code 40 0 gain 100 0.01 lsb_mv 0.4 0.001 offset_mv -0.15 0.001 offset_abs_mv 0.15 0.001 offset_pre_mv 5.25 0.001}
+    cal_low_gain.sp     {code 41 0 gain 92 0.01 lsb_mv 0.4 0.001 offset_mv 0.15 0.001 offset_abs_mv 0.15 0.001 offset_pre_mv 0.95 0.001}
     cal_no_reference.sp fails
+    cal_clipped.sp      fails
+    cal_gain_high.sp    fails
+    cal_unfinished.sp   fails
     trim_range.sp       {u0_mv -12 0.001 u32_mv 0.4 0.001 u63_mv 13 0.001 range_mv 12 0.001}
     trim_swapped.sp     {u0_mv 11.6 0.001 u63_mv -12.4 0.001 range_mv 11.6 0.001}
     trim_off_centre.sp  {range_mv -2 0.001}
@@ -23,6 +27,11 @@ set known {
     startup_no_ret.sp   fails
     model_fit_known.tcl {slope_factor 1.3 0.01 overdrive 0.254 0.002 conductance_us 755.46 1}
     model_fit_garbled.tcl fails
+    drift_cold.sp       {offset_mv 0.1 1e-6 offset_cold_mv -0.2 1e-6 offset_hot_mv 0.15 1e-6 drift_mv 0.3 1e-6}
+    drift_hot.sp        {offset_mv 0.1 1e-6 offset_cold_mv 0.05 1e-6 offset_hot_mv 0.45 1e-6 drift_mv 0.35 1e-6}
+    drift_no_hot.sp     fails
+    drift_railed.sp     fails
+    loop_gain_no_crossing.sp fails
 }
 
 # MODEL RECTIFIER
@@ -71,6 +80,32 @@ proc two_pole_answers {} {
         a0_db $a0_db 0.01 fc_khz [expr {$fc/1e3}] [expr {$fc/1e5}] pm_deg $pm 0.3]
 }
 lappend known loop_two_pole.sp [two_pole_answers]
+
+# The same loop through the loop gain measure alone, which has no bandwidth sweep
+lappend known loop_gain_two_pole.sp [lrange [two_pole_answers] 6 end]
+
+# OUTPUT LEVELS
+# The gain of loop_levels_asinh.sp is 20000/cosh(2 out), and rin loads the
+# divider's tap as in the two-pole case.
+proc asinh_loop_answers {} {
+    set rlow [expr {1e3*1e6/(1e3 + 1e6)}]
+    set beta [expr {$rlow/(99e3 + $rlow)}]
+    set result {}
+    foreach {name out} {a0_high_db 0.70 a0_low_db 0.25} {
+        lappend result $name [expr {20*log10(2e4/cosh($out/0.5)*$beta)}] 0.01
+    }
+    return $result
+}
+lappend known levels_linear.sp {level_high_mv 0 0.001 level_low_mv -4.5 0.001 out_high_v 0.7 0.0001 out_low_v 0.25 0.0001}
+lappend known levels_short.sp fails
+lappend known loop_levels_asinh.sp [asinh_loop_answers]
+lappend known loop_levels_no_injection.sp fails
+
+# READOUT HEADROOM
+lappend known headroom_known.tcl {devices 3 0 diodes 1 0 dummies 1 0 listed 1 0 probed 1 0
+    least_high_mv 55 0.001 least_high_index 1 0 least_low_mv -20 0.001 least_low_index 1 0}
+lappend known headroom_no_amp.tcl fails
+lappend known headroom_missing.tcl fails
 
 # RESISTOR NOISE
 # sqrt(4kTR) of 10 kOhm at 27 C, referred back through the gain of 10

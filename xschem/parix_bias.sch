@@ -11,6 +11,9 @@ C {opin.sym} -400 -120 0 0 {name=p3 lab=iamp}
 C {opin.sym} -400 -80 0 0 {name=p4 lab=igb}
 C {opin.sym} -400 -40 0 0 {name=p5 lab=idac}
 C {opin.sym} -400 0 0 0 {name=p6 lab=iref}
+C {opin.sym} -400 40 0 0 {name=p7 lab=iptat}
+C {opin.sym} -400 80 0 0 {name=p8 lab=drive}
+C {ipin.sym} -400 120 0 0 {name=p9 lab=pg}
 T {Bipolar self-heating is off (selft=0) since the kit model stalls transients at microamp currents, where it would heat a device by 0.02 K.} 0 -370 0 0 0.2 0.2 {}
 T {Every resistor is the matched rppd unit (w 1u, l 7.5u, b 0), so I*R of the flat branch is a ratio of units.} 0 -400 0 0 0.2 0.2 {}
 
@@ -115,6 +118,7 @@ C {lab_pin.sym} 2300 -170 0 0 {name=l28 sig_type=std_logic lab=e2}
 T {half unit trims the PTAT share for zero slope} 2270 -150 0 0 0.15 0.15 {}
 
 T {LOOP AMPLIFIER} 0 40 0 0 0.3 0.3 {}
+T {The amplifier output (drive) and the mirror gates (pg) are two ports, joined one level up, so that a bench can open the loop between them.} 0 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 150 0 0 {name=MO1
 l=2u
 w=4u
@@ -134,7 +138,7 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 360 120 0 0 {name=l33 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 360 120 0 0 {name=l33 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 320 150 0 0 {name=l34 sig_type=std_logic lab=a}
 C {lab_pin.sym} 360 180 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 360 150 0 0 {name=l36 sig_type=std_logic lab=vss}
@@ -159,7 +163,7 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 920 120 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 150 0 0 {name=l42 sig_type=std_logic lab=od}
-C {lab_pin.sym} 920 180 0 0 {name=l43 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 920 180 0 0 {name=l43 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 920 150 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 150 0 0 {name=MOT
 l=4u
@@ -180,7 +184,7 @@ l=5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1460 120 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 180 0 0 {name=l50 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1460 180 0 0 {name=l50 sig_type=std_logic lab=drive}
 T {loop dominant pole} 1430 200 0 0 0.15 0.15 {}
 
 T {FLAT OUTPUTS} 0 390 0 0 0.3 0.3 {}
@@ -227,7 +231,7 @@ T {Each igb mirror device is a long NMOS under a wide one on the same gate. Both
 T {About 0.05 mV/K of overdrive is left falling on purpose, since the responsivity at a fixed overdrive also falls with temperature.} 1150 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 540 0 0 {name=MPLF
 l=2u
-w=8.65u
+w=8.03u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -236,7 +240,7 @@ C {lab_pin.sym} 1200 510 0 0 {name=l500 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 540 0 0 {name=l501 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1200 570 0 0 {name=l502 sig_type=std_logic lab=ngb}
 C {lab_pin.sym} 1200 540 0 0 {name=l503 sig_type=std_logic lab=vdd}
-T {0.72 of the flat unit} 1150 640 0 0 0.15 0.15 {}
+T {0.67 of the flat unit, the replica's whole current} 1150 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 590 0 0 {name=MNLD
 l=16u
 w=4u
@@ -285,7 +289,7 @@ C {lab_pin.sym} 1760 510 0 0 {name=l519 sig_type=std_logic lab=vss}
 T {flat share of igb, copy of the diode} 1710 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 540 0 0 {name=MPP
 l=4u
-w=2u
+w=2.65u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -294,7 +298,22 @@ C {lab_pin.sym} 2040 510 0 0 {name=l600 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 540 0 0 {name=l601 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 2040 570 0 0 {name=l602 sig_type=std_logic lab=ngb}
 C {lab_pin.sym} 2040 540 0 0 {name=l603 sig_type=std_logic lab=vdd}
-T {PTAT share, 0.8 of the Q3 current in MPSD} 1990 640 0 0 0.15 0.15 {}
+T {PTAT share, 1.06 of the Q3 current in MPSD} 1990 640 0 0 0.15 0.15 {}
+
+T {PTAT OUTPUT} 1430 740 0 0 0.3 0.3 {}
+T {iptat is a copy of the PTAT share of igb. The gate bias sinks it at the replica's top node, so the ladder still carries all of igb while only its flat share returns into ret.} 1430 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 850 0 0 {name=MPPS
+l=4u
+w=2.65u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 820 0 0 {name=l700 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 850 0 0 {name=l701 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1480 880 0 0 {name=l702 sig_type=std_logic lab=iptat}
+C {lab_pin.sym} 1480 850 0 0 {name=l703 sig_type=std_logic lab=vdd}
+T {matched to MPP, so it carries the same PTAT share} 1430 900 0 0 0.15 0.15 {}
 
 T {FLAT START-UP} 0 740 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 60 850 0 0 {name=Q3

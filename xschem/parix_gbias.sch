@@ -13,7 +13,8 @@ C {ipin.sym} -400 -340 0 0 {name=p5 lab=ov0}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=ov1}
 C {ipin.sym} -400 -260 0 0 {name=p7 lab=ov2}
 C {opin.sym} -400 -220 0 0 {name=p8 lab=vg}
-T {Every ladder resistor is the rppd unit of the bias block, so one unit at igb is 10 mV and the ladder keeps the flat I*R of the bias.} 0 -540 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -180 0 0 {name=p9 lab=iptat}
+T {Every ladder resistor is the rppd unit of the bias block, so one unit at igb is about 10 mV and the ladder keeps the flat I*R of the bias.} 0 -540 0 0 0.2 0.2 {}
 T {MIRROR} 0 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -300 0 0 {name=MPD
 l=4u
@@ -263,7 +264,7 @@ m=1}
 C {lab_pin.sym} 2300 -30 0 1 {name=l27 sig_type=std_logic lab=t0,l0[2:0]}
 C {lab_pin.sym} 2300 30 0 1 {name=l28 sig_type=std_logic lab=l0[2:0],lo}
 T {code 0 step} 2260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2620 0 0 0 {name=RO[1:0]
+C {sg13g2_pr/rppd.sym} 2620 0 0 0 {name=RO[2:0]
 w=1e-6
 l=7.5e-6
 model=rppd
@@ -271,8 +272,8 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2620 -30 0 1 {name=l29 sig_type=std_logic lab=lo,o0}
-C {lab_pin.sym} 2620 30 0 1 {name=l30 sig_type=std_logic lab=o0,lp}
+C {lab_pin.sym} 2620 -30 0 1 {name=l29 sig_type=std_logic lab=lo,o[1:0]}
+C {lab_pin.sym} 2620 30 0 1 {name=l30 sig_type=std_logic lab=o[1:0],lp}
 C {sg13g2_pr/rppd.sym} 2940 0 0 0 {name=ROH[1:0]
 w=1e-6
 l=7.5e-6
@@ -283,7 +284,7 @@ b=0
 m=1}
 C {lab_pin.sym} 2940 -30 0 1 {name=l31 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2940 30 0 1 {name=l32 sig_type=std_logic lab=rep}
-T {2.5 units make up the replica error at typical} 2900 50 0 0 0.15 0.15 {}
+T {3.5 units make up the replica error at typical} 2900 50 0 0 0.15 0.15 {}
 T {REPLICA} 0 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 250 0 0 {name=MR[3:0]
 l=0.13u
@@ -296,7 +297,77 @@ C {lab_pin.sym} 80 220 0 1 {name=l33 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 40 250 0 0 {name=l34 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 80 280 0 1 {name=l35 sig_type=std_logic lab=ret}
 C {lab_pin.sym} 80 250 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {four detector units, 1.25 uA each} 20 300 0 0 0.15 0.15 {}
+T {four detector units, 0.84 uA each of the flat share} 20 300 0 0 0.15 0.15 {}
+T {PTAT SINK} 340 150 0 0 0.3 0.3 {}
+T {The sink takes iptat, a copy of the PTAT share of igb, out of rep. The ladder still carries all of igb, but the replica carries only the flat share, so ret stays flat like vcmp and the DAC unit.} 340 180 0 0 0.2 0.2 {}
+T {The sink's noise reaches ret without the mirror filter, so its gate has its own, and the fast-start gates short it as they short RF. Unfiltered, it raised the noise on ret from 3.8 to 4.6 nV/rtHz at typical.} 340 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MPTD
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l600 sig_type=std_logic lab=iptat}
+C {lab_pin.sym} 380 250 0 0 {name=l601 sig_type=std_logic lab=iptat}
+C {lab_pin.sym} 420 280 0 1 {name=l602 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 250 0 1 {name=l603 sig_type=std_logic lab=vss}
+T {iptat diode, 4/8 for a Vdsat near 0.1 V} 360 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 250 0 0 {name=RS[15:0]
+w=0.5e-6
+l=150e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 700 220 0 0 {name=l604 sig_type=std_logic lab=iptat,rs[14:0]}
+C {lab_pin.sym} 700 280 0 0 {name=l605 sig_type=std_logic lab=rs[14:0],sf}
+T {sixteen 0.5 um strips, 1.3 M} 660 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 250 0 0 {name=CS[3:0]
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1020 220 0 1 {name=l606 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 1020 280 0 1 {name=l607 sig_type=std_logic lab=vss}
+T {5.4 pF, 23 kHz gate filter} 980 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MSN
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1420 220 0 0 {name=l608 sig_type=std_logic lab=iptat}
+C {lab_pin.sym} 1380 250 0 0 {name=l609 sig_type=std_logic lab=tmb}
+C {lab_pin.sym} 1420 280 0 0 {name=l610 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 1420 250 0 0 {name=l611 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 250 0 0 {name=MSP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1700 220 0 0 {name=l612 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 1660 250 0 0 {name=l613 sig_type=std_logic lab=tmn}
+C {lab_pin.sym} 1700 280 0 0 {name=l614 sig_type=std_logic lab=iptat}
+C {lab_pin.sym} 1700 250 0 0 {name=l615 sig_type=std_logic lab=vdd}
+T {fast-start gate, as MBN and MBP} 1370 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 250 0 0 {name=MPTS
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1980 220 0 1 {name=l616 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1940 250 0 0 {name=l617 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 1980 280 0 1 {name=l618 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 250 0 1 {name=l619 sig_type=std_logic lab=vss}
+T {matched to MPTD, drain at rep near its VDS} 1920 300 0 0 0.15 0.15 {}
 T {CODE INVERTERS} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 500 0 0 {name=MIP0
 l=0.13u
@@ -703,3 +774,10 @@ spiceprefix=X}
 C {lab_pin.sym} 1020 1570 0 0 {name=l540 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 1020 1630 0 0 {name=l541 sig_type=std_logic lab=vss}
 T {tm} 980 1650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1340 1600 0 0 {name=CW5
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {lab_pin.sym} 1340 1570 0 0 {name=l620 sig_type=std_logic lab=sf}
+C {lab_pin.sym} 1340 1630 0 0 {name=l621 sig_type=std_logic lab=vss}
+T {sf} 1300 1650 0 0 0.15 0.15 {}

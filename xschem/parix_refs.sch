@@ -11,7 +11,7 @@ C {iopin.sym} -400 -420 0 0 {name=p3 lab=iref}
 C {opin.sym} -400 -380 0 0 {name=p4 lab=ret}
 C {opin.sym} -400 -340 0 0 {name=p5 lab=vcmp}
 T {Every resistor of the string is the rppd unit of R1 (w 1u, l 7.5u, b 0), so ret and vcmp track R1 and the DAC unit.} 0 -540 0 0 0.2 0.2 {}
-T {The gate bias replica returns its igb of about 5 uA into ret, so the string carries 25 uA and RB sees 30 uA in the channel.} 0 -510 0 0 0.2 0.2 {}
+T {The gate bias replica returns the flat share of igb, about 3.4 uA, into ret, so the string carries 25 uA and RB sees 28.4 uA in the channel. Both are flat I*R currents, like the DAC unit.} 0 -510 0 0 0.2 0.2 {}
 T {MIRROR} 0 -300 0 0 0.3 0.3 {}
 T {Each mirror unit drops 0.15 V across its own source resistor. This cuts the noise that the units and the filter resistor put on ret, and the mirror ratio still follows the unit count.} 0 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=MPD[1:0]
@@ -228,7 +228,7 @@ b=0
 m=1}
 C {lab_pin.sym} 380 170 0 0 {name=l556 sig_type=std_logic lab=ret}
 C {lab_pin.sym} 380 230 0 0 {name=l557 sig_type=std_logic lab=rbm}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RBL[6:0]
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RBL[5:0]
 w=1e-6
 l=7.5e-6
 model=rppd
@@ -238,7 +238,7 @@ b=0
 m=1}
 C {lab_pin.sym} 700 170 0 0 {name=l558 sig_type=std_logic lab=rbm}
 C {lab_pin.sym} 700 230 0 0 {name=l559 sig_type=std_logic lab=vss}
-T {a fifth plus a seventh of a unit, 0.69 k, so that its own noise stays near 4 nV/rtHz at 125 C} 340 250 0 0 0.15 0.15 {}
+T {a fifth plus a sixth of a unit, 0.73 k, so that ret still centres the trim with 28.4 uA in RB, and its own noise stays near 4 nV/rtHz at 125 C} 340 250 0 0 0.15 0.15 {}
 T {DECOUPLING} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 60 500 0 0 {name=CR[8:0]
 model=cap_cmim

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * BIAS AND RETURN
-xbias vdd vss iamp igb idac iref parix_bias
+xbias vdd vss iamp igb idac iref iptat pg pg parix_bias
 vamp vdd iamp 0
 vdac vdd idac 0
 xrefs vdd vss iref ret vcmp parix_refs
@@ -19,7 +19,7 @@ rcode0 c0 ov0 1k
 rcode1 c1 ov1 1k
 rcode2 c2 ov2 1k
 
-xdut vdd vss igb ret ov0 ov1 ov2 vg parix_gbias
+xdut vdd vss igb ret ov0 ov1 ov2 vg iptat parix_gbias
 
 * DETECTOR
 rant rf ret 92

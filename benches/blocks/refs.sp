@@ -5,13 +5,13 @@ vdd vdd 0 {vdd} ac 1
 vss vss 0 0
 
 * BIAS
-xbias vdd vss iamp igb idac iref parix_bias
+xbias vdd vss iamp igb idac iref iptat pg pg parix_bias
 vamp vdd iamp 0
 vdac vdd idac 0
 
 * GATE BIAS AND DETECTOR
-* The gate bias replica returns its igb into ret, so it is part of the load.
-xgbias vdd vss igb ret vss vss vdd vg parix_gbias
+* The gate bias replica returns the flat share of igb into ret, so it is part of the load.
+xgbias vdd vss igb ret vss vss vdd vg iptat parix_gbias
 rant rf ret 92
 rin out ret 1meg
 xdet rf vg out vss parix_det

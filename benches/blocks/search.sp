@@ -41,10 +41,16 @@ xbq q q_cmp vdd vss sg13g2_buf_1
 * DAC AND AMPLIFIER STAND-IN
 * One code step moves the amplifier output by lsb. The output crosses vcmp
 * half a step below target, so the search must end at floor(target - 0.5).
+* The step passes one pole at the readout's worst closed-loop bandwidth
+* (about 1.23 MHz, loop bench at slow), so a search that strobes before the
+* output has settled misses the targets beside a code edge.
 bamp amp_src 0 v = {vcmp} + {lsb}*({target} - 0.5
 + - 32*u(v(t5)-{vdd/2}) - 16*u(v(t4)-{vdd/2}) - 8*u(v(t3)-{vdd/2})
 + - 4*u(v(t2)-{vdd/2}) - 2*u(v(t1)-{vdd/2}) - u(v(t0)-{vdd/2}))
-ramp amp_src out 1k
+rpole amp_src pole 129.4k
+cpole pole 0 1p
+epole amp_drive 0 pole 0 1
+ramp amp_drive out 1k
 cout out 0 1p
 vref ref_src 0 {vcmp}
 rref ref_src vcmp_in 70k
@@ -54,7 +60,7 @@ xdut vdd vss strobe out vcmp_in q_cmp parix_cmp
 .control
 set num_threads=1
 save v(clk) v(cal) v(done) v(strobe) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd)
-tran 5n 23u
+tran 5n 14u
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 meas tran t_done when v(done)=$&half rise=1

@@ -1,5 +1,5 @@
 * Calibration measure: code 41, gain 100, LSB 0.4 mV, 0.15 mV left above vcmp
-.csparam supply=1.2 start=3m
+.csparam supply=1.2 start=3m tdone=10u tread=11u tstep=12u tstop=14u
 
 .subckt reference gnd
 vcmp vcmp gnd 0.7
@@ -16,11 +16,11 @@ xafe gnd reference
 .ends
 
 xchannel 0 search
-vout out 0 pwl(0 0.735 42u 0.735 42.01u 0.715 45u 0.715 45.01u 0.815)
-vdone done 0 1.2
+vout out 0 pwl(0 0.735 10u 0.735 10.01u 0.715 12u 0.715 12.01u 0.815)
+vdone done 0 pwl(0 0 9.99u 0 10u 1.2)
 
 .control
-tran 10n 47u
+tran 10n 14u
 .include ../../benches/measure/cal.inc
 .endc
 .end
