@@ -34,6 +34,13 @@ rantenna antenna rf {rant}
 set num_threads=1
 option noinit
 
+* TOLERANCE
+* reltol 1e-3 here, against the configuration's 1e-4, halves the run. No
+* carrier runs in this deck, and six runs at typical (both signs, two seeds,
+* the two code-edge cases) kept their codes and moved the offset by under
+* 0.05 uV (Design failures, "A calibration run stayed over its 60 s budget").
+option reltol=1e-3
+
 * A failed operating point must stop the run. ngspice would otherwise fall back
 * to a transient from zero and leave the latches and the bias core undecided.
 optran 1 1 1 0 10u 0

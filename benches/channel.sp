@@ -8,8 +8,8 @@ Parix channel responsivity: start-up, calibration, then a keyed 200 MHz carrier 
 .param rant=92
 .param vpeak={sqrt(8*rant*pavail)}
 .param fcarrier=200meg
-.param tkey=11u khalf=2.5u tavg=1u     $ keying from 11 us, off half first
-.param tfine=1.5u                      $ settling and averaging of the on window
+.param tkey=11u khalf=2.5u tavg=0.2u   $ keying from 11 us, off half first; 40 carrier periods averaged
+.param tfine=0.8u                      $ settling and averaging of the on window at fine steps
 
 xchannel vdd 0 rf ret out ov0 ov1 ov2 clk rst_n cal done parix_channel
 
@@ -22,7 +22,9 @@ rantenna antenna rf {rant}
 * STEP IN THE ON WINDOW
 * Corners every nanosecond hold the step to a fifth of the carrier period while
 * the on window settles and is averaged. Steps left to the error control read
-* the rectified level 4.5% high on the detector alone.
+* the rectified level 4.5% high on the detector alone. The window's last
+* 0.6 us settle at fine steps (over 5 time constants of the readout at its
+* slowest corner) before the last 0.2 us are averaged.
 vtick tick 0 pulse(0 0 {tkey+2*khalf-tfine} 1n 1n 1n 4n {tfine/4n})
 
 .save v(out) v(done) v(key)
@@ -35,6 +37,14 @@ vtick tick 0 pulse(0 0 {tkey+2*khalf-tfine} 1n 1n 1n 4n {tfine/4n})
 .control
 set num_threads=1
 option noinit
+
+* INTEGRATION
+* Trapezoidal, not the configuration's Gear: at five steps a carrier period
+* Gear's numerical damping read the response 0.5% low at typical and 2.0% low
+* at fast, 125 C against the same run at 0.1 ns steps, and trapezoidal at
+* 1 ns reads within 0.12% of it at both (Design failures, "The channel
+* bench's integrator took 1.3% of the flatness").
+option method=trap
 
 * A failed operating point must stop the run, as in benches/cal.sp.
 optran 1 1 1 0 10u 0

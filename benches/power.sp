@@ -24,6 +24,10 @@ rantenna antenna rf {rant}
 set num_threads=1
 option noinit
 
+* TOLERANCE
+* As in benches/cal.sp: no carrier runs here, and the looser reltol halves the run.
+option reltol=1e-3
+
 * A failed operating point must stop the run, as in benches/cal.sp.
 optran 1 1 1 0 10u 0
 tran 5n $&tstop 0 50n

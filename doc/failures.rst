@@ -444,6 +444,16 @@ and 93 s at slow against 161 and 141 s before, all measured side by side on
 a loaded machine. A 250 ns cap on the step saved 1.3% of the steps, and 1 ns
 clock edges added 16% of the iterations, so neither landed.
 
+Device evaluation was the cost (48.7 of 59.1 s in one run's `rusage all`,
+12,003 Newton iterations over 2,459 steps). Fix: the calibration deck sets
+reltol to 1e-3, which took the same run to 4,985 iterations and 26.9 s.
+Copies of six runs at typical, both signs, two seeds each and the two
+code-edge cases, kept every code and moved every offset by under 0.05 µV
+(0.064676 to 0.064646 mV from −4 mV, −0.189574 to −0.189599 mV at the upper
+edge case). The channel bench keeps 1e-4: there the looser tolerance moved
+the response by 2% ("The channel bench's integrator took 1.3% of the
+flatness").
+
 The garbled comparator read as an absurd offset
 -----------------------------------------------
 
@@ -461,3 +471,36 @@ fast finishes without rshunt, and so does start-up at slow_cold (4.915 and
 5.5 µs). The garbled copy at slow from +4 mV still stops without it, now on
 a singular matrix at nodes of the extracted feedback divider during its
 operating point, so rshunt stays with that reason.
+
+The channel bench's integrator took 1.3% of the flatness
+--------------------------------------------------------
+
+With the new readout the first full run failed resp_flat_low: 0.84026 against
+0.8414 (typical 132.957, fast at 125 °C 111.719 kV/W). A copy with the old
+readout read 0.84508, and the difference lay in the rectified level at the
+detector's drain, not in the readout's gain (1.3308 and 1.1197 mV against
+1.3263 and 1.1226 mV, read in copies of the two runs that save the drain).
+The overdrive was the same to 1 µV in both. The cause was the integrator:
+the bench held the step to 1 ns in the on window, five steps a carrier
+period, and Gear's numerical damping at that step depends on the circuit's
+time constants, so it read the response low by an amount that moved with
+the corner and with any change of the netlist. Copies of the same two runs
+read, for typical and fast at 125 °C (kV/W, ratio):
+
+=========================================  =========  =========  =======
+Step and method in the on window           typical    fast 125   ratio
+=========================================  =========  =========  =======
+Gear, 1 ns, 1 µs average (as landed)       132.957    111.719    0.8403
+Gear, 0.5 ns, 0.2 µs average               133.568
+Gear, 0.2 ns, 1 µs average                 133.684    114.125    0.8537
+Gear, 0.2 ns, 0.2 µs average               133.584    114.017    0.8535
+Gear, 0.1 ns, 0.2 µs average               133.573    114.015    0.8536
+Trapezoidal, 1 ns, 0.2 µs average          133.427    113.907    0.8537
+Gear, 1 ns, reltol 1e-3                    136.625    113.705    0.8322
+=========================================  =========  =========  =======
+
+Fix: the channel bench integrates by the trapezoidal rule at the same 1 ns
+step (within 0.12% of the 0.1 ns runs, in 120 s a run against 170 s), and
+averages the last 0.2 µs (40 carrier periods) of the on window after 0.6 µs
+of fine steps. The model bench builds its channels from the same deck. The
+looser reltol is no use here: it moved the response by 2%.
