@@ -146,6 +146,14 @@ replica-record: netlists sar
 offset-record: netlists sar
 	tclsh scripts/offset_record.tcl
 
+# The table of results in README.md and doc/datasheet.md, from the report
+# folders of a clean clone that ran .ci/run (CHECKOUT), its commit and the
+# file that holds the run's printed output (CI_LOG).
+.PHONY: results-table
+results-table:
+	@test -n "$(CHECKOUT)" && test -n "$(CI_LOG)" || { echo "set CHECKOUT and CI_LOG"; exit 1; }
+	tclsh scripts/results_table.tcl $(CHECKOUT) $$(git -C $(CHECKOUT) rev-parse --short HEAD) $(CI_LOG)
+
 # FLOW
 # The kit's stock OpenROAD flow on the search logic, as the flow bench runs it
 .PHONY: flow

@@ -8,18 +8,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
-
-proc write_file {path text} {
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
-}
+source [file join $root benches common files.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)]} {fail "$name is not set, so the bench must run through signoff"}
@@ -32,7 +21,7 @@ set targets {high 0.70 low 0.25}
 # DEVICES
 # xschem names arrayed instances m3[0] and so on, which ngspice cannot take
 # in an @ probe, so the bench reads the extracted amplifier.
-if {[catch {subcircuit_devices [read_file $env(SIGNOFF_NETLIST)] parix_amp} listing]} {
+if {[catch {subcircuit_devices [slurp $env(SIGNOFF_NETLIST)] parix_amp} listing]} {
     fail "$env(SIGNOFF_NETLIST): $listing"
 }
 lassign $listing devices diodes dummies
@@ -48,7 +37,7 @@ foreach device $probed {
 # the antenna through 92 ohm, the loop closed at inn. Every device's vsat is
 # saved over the sweep of levels.inc and read at the two antenna levels.
 set top [file join $folder parix_channel.sp]
-write_file $top [string map [list {$ROOT} $root] [read_file [file join $root spice parix_channel.sp]]]
+spit $top [string map [list {$ROOT} $root] [slurp [file join $root spice parix_channel.sp]]]
 set probes {}
 foreach device $probed {lappend probes [vsat_probe xafe.xamp $device]}
 set deck [list "Parix readout headroom inside the channel" \
@@ -67,7 +56,7 @@ foreach level $levels {
 }
 lappend deck ".endc" ".end"
 set path [file join $folder headroom.sp]
-write_file $path [join $deck \n]\n
+spit $path [join $deck \n]\n
 
 # RUN
 # ngspice writes its notes to stderr, which would break the lines of figures,
@@ -75,8 +64,8 @@ write_file $path [join $deck \n]\n
 set start [clock milliseconds]
 set status [catch {exec ngspice -b $path > [file join $folder headroom.log] 2> [file join $folder headroom.err]} message]
 set seconds [expr {([clock milliseconds] - $start)/1000.0}]
-set text [read_file [file join $folder headroom.log]]
-set errors [read_file [file join $folder headroom.err]]
+set text [slurp [file join $folder headroom.log]]
+set errors [slurp [file join $folder headroom.err]]
 if {$status || [regexp -nocase -line {^\s*(error|.*failed!|.*singular matrix|.*timestep too small|.*no such vector)} "$text\n$errors" line]} {
     fail "ngspice failed on $path: [expr {$status ? $message : $line}]"
 }

@@ -13,18 +13,7 @@ proc corner_from_environment {} {
         netlist $env(SIGNOFF_NETLIST) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP) overrides {}]
 }
 
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root benches common files.tcl]
 
 # SIMULATION
 # A run is an ngspice process in the background; finish_ngspice waits for it

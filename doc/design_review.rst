@@ -46,9 +46,9 @@ Findings
      - Serious
      - parix_bias has two branches: constant-gm for the amplifier, and a
        flat I·R current for the ladder, the DAC and the references.
-     - Row bias_ir_flat of our block configuration (I·R within ±5% from
-       -40 to 125 °C at each process corner); rows trim_range and bandwidth
-       at every corner.
+     - Row bias_ir_flat of our block configuration (I·R within ±2% from
+       -40 to 125 °C at each process corner, tightened from ±5% by R16);
+       rows trim_range and bandwidth at every corner.
    * - R4
      - The search truncates, so the residual offset was one-sided (0 to
        +1 LSB), and with the comparator offset it reached 0.53 mV.
@@ -57,15 +57,18 @@ Findings
        into ±½ LSB.
      - Rows offset_trimmed (20 samples, both signs), offset_trimmed_corners
        and offset_trimmed_stretch; our own row offset_code_edge, whose
-       starting offsets of 3.779 and 3.819 mV sit either side of the
+       starting offsets of 3.5275 and 3.5675 mV sit either side of the
        typical edge between codes 40 and 41 (placed with the cal bench at
-       typical on the extracted core).
+       typical on the extracted core, after the calibration timeline of
+       R34).
    * - R5
      - The channel run did not fit its transient, and a uniform fine step
        would have cost about 4.5 CPU minutes a run.
      - Serious
      - cal at 22 µs, 6 clocks a bit, done near 41 µs, keying from 42 µs,
-       end by 55 µs. Only the keyed windows take fine steps.
+       end by 55 µs. Only the keyed windows take fine steps. (Replaced by
+       the timeline of R34: runs start from the operating point, cal at
+       0.6 µs, 3 clocks a bit, done at 10.75 µs.)
      - CPU time of each bench and the wall time of CI, recorded in the
        README. In the clean-clone CI run that the README quotes, a channel
        run took 100 s of CPU and the whole CI 12 min 40 s on 8 cores, but a
@@ -200,3 +203,127 @@ Later cases
        about 410), and ``make check`` runs the configurations side by
        side, the short ones at the lowest priority.
      - CI wall time and the CPU time of each bench, recorded in the README.
+
+Review of the built channel
+---------------------------
+
+A review of the channel as built, and of the plan's later sections, found
+these cases. The figures in the test column come from the CI run that the
+README's table of results names, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - The calibration did not hold over temperature. With the code held at
+       mid-scale and the half unit on, the offset at the amplifier input
+       moved 0.42 to 0.57 mV from −40 to 125 °C (typical −0.423 mV at
+       −40 °C to +0.113 mV at 125 °C), since the replica's `igb`, which
+       carries a PTAT share, returned into `ret` while the DAC and `vcmp`
+       stayed flat.
+     - Serious
+     - parix_bias gives the PTAT share of `igb` as its own output `iptat`,
+       which parix_gbias sinks at the replica's top node, so only flat I·R
+       current reaches `ret`; `ret`'s bottom resistor is 6 units in
+       parallel (R29). bias_ir_flat tightened from ±5% to ±2%.
+     - Our own row offset_drift ≤ 0.25 mV at five corners (benches/drift.sp,
+       operating points at the corner's temperature, −40 and 125 °C):
+       @@drift@@. Block row bias_ir_flat ≤ 2%: @@irflat@@. Known-answer
+       cases drift_cold, drift_hot, drift_no_hot and drift_railed.
+   * - R18
+     - The readout sat at its saturation edge at fast_hot_low: input pair
+       25 mV over Vdsat, cascode M11 and MFS in triode, and loop gain at DC
+       40.06 dB with `out` near 0.25 V.
+     - Serious
+     - parix_amp redrawn: a plain diode top mirror with an output cascode
+       (M11, MPBP, MNBP and RP removed), NMOS sinks of ten 60 µm / 8 µm
+       units a side, a PMOS input pair of 240 µm / 2 µm in 15 µm fingers,
+       and MFS biased from its own diode. Area 57,328 µm² against 33,572 before.
+     - Our own rows readout_headroom_high and readout_headroom_low
+       (benches/headroom.tcl, Vds − Vdsat of every parix_amp device inside
+       the channel on its extraction, diode-connected devices apart) ≥ 50 mV:
+       @@headroom@@; loop_gain_high and loop_gain_low ≥ 40 dB with `out`
+       near 0.70 and 0.25 V: @@loopgain@@. Known-answer cases headroom_*,
+       levels_* and loop_levels_*.
+   * - R20
+     - The bias core's loop had no stability row (70.6 to 80.3° at review).
+     - Serious
+     - parix_bias brings its loop amplifier's output out as `drive` and its
+       mirror gates as `pg`; parix_afe joins them, and the block bench opens
+       the loop there.
+     - Block row bias_loop_phase_margin ≥ 45° at five corners
+       (benches/blocks/bias_loop.sp): @@biaspm@@. Known-answer cases
+       loop_gain_two_pole and loop_gain_no_crossing of its measure.
+   * - R24
+     - The datasheet and README quoted the run of an older commit, whose
+       configuration differed from the landed one.
+     - Minor
+     - Both quote the clean-clone CI run of the commit whose design they
+       describe, by commit, with its last lines.
+     - The README's table of results, written by scripts/results_table.tcl
+       from that run's report folders.
+   * - R26
+     - The simulator-wide rshunt had lost its reason.
+     - Minor
+     - Kept with its current reason, written beside it in the channel
+       configuration: without it the operating point of the garbled copy
+       at slow from +4 mV stops on a singular matrix at nodes of the
+       extracted feedback divider (Design failures, "rshunt has a new
+       reason").
+     - The planted fault garbled_comparator, caught by
+       offset_trimmed_corners at every corner in each CI run.
+   * - R27
+     - The garbled comparator was caught only through a collapsed gain
+       (gain 0.001, offset 5.46e5 mV).
+     - Minor
+     - The calibration measure gives an offset only when the gain from the
+       1 mV step lies in 90 to 110 and `done` is high, and otherwise says
+       why it gives none, so the row fails.
+     - Known-answer cases cal_low_gain, cal_gain_high, cal_clipped and
+       cal_unfinished, run by ``make check``.
+   * - R28
+     - The README no longer opened with its table of results.
+     - Minor
+     - The README opens with what the IP is, its block diagram and the
+       table of results (row, limit, figure, corner, netlist, run).
+     - The README.
+   * - R29
+     - Taking `igb` out of `ret` would break the flatness row at fast,
+       125 °C: returning the replica to vss drops the overdrive about
+       23 mV, and a separate 20 mV string lifts the replica's source.
+     - Serious
+     - The ladder carries all of `igb`; only its PTAT share is sunk at the
+       replica's top node, so the overdrive law holds (gbias_overdrive
+       @@overdrive@@), and `ret`'s bottom resistor is resized so that
+       trim_range keeps its margin.
+     - In the same run: resp_fast_hot @@respfh@@, resp_flat_low and
+       resp_flat_high @@flat@@, trim_range @@trim@@, refs_noise
+       @@refsnoise@@.
+   * - R34
+     - The CI savings did not pay for the additions: the built channel's CI
+       took 180 to 190 CPU minutes, and the first run with this issue's rows
+       41 min 27 s and 307 CPU minutes on 8 cores.
+     - Serious
+     - Calibration runs start from the operating point with the bias
+       nodesets, raise `cal` at 0.6 µs and take 3 clocks a bit (WAIT = 2),
+       so `done` rises at 10.75 µs; they and the power run use reltol 1e-3
+       (codes unchanged, offsets within 0.05 µV). The channel bench
+       integrates its on window by the trapezoidal rule at 1 ns. The
+       start-up bench holds fine steps only where it reads the settling.
+     - CI wall time and CPU time, and each bench's CPU time and budget, in
+       the README: @@ci@@.
+   * - R35
+     - Over mismatch at fast_hot_low the trimmed offset left the stretch
+       row (0.265 mV at review; 0.228 mV at slow), while CI samples
+       mismatch at typical only.
+     - Minor
+     - A record of the calibration over the 20 fixed seeds from both signs
+       at each corner, ``make offset-record``; the datasheet's stretch
+       figure comes from it.
+     - The offset record: @@offrec@@.

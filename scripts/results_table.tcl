@@ -1,0 +1,102 @@
+#!/usr/bin/env tclsh
+# Writes the table of results into README.md and doc/datasheet.md, between
+# the lines "<!-- results: begin -->" and "<!-- results: end -->", from the
+# report folders of one CI run.
+#
+#   tclsh scripts/results_table.tcl CHECKOUT COMMIT LOG
+#
+# CHECKOUT is the clean clone that ran .ci/run, COMMIT its commit, and LOG
+# the file that holds the run's printed output, whose last lines are quoted.
+# Each row of each configuration's report gives a line: the row, its limit,
+# its figure and where the worst point lies, as signoff printed them, the
+# netlist, and the bench that made it.
+
+package require json
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh scripts/results_table.tcl CHECKOUT COMMIT LOG"
+    exit 2
+}
+lassign $argv checkout commit log
+
+source [file join $root benches common files.tcl]
+
+# BENCHES OF THE ROWS
+# name and figure of every [[spec]] and [[goal]] in the configurations and
+# the files that they include; a figure is bench.name, a goal's is its own.
+proc row_benches {paths} {
+    set benches [dict create]
+    foreach path $paths {
+        set table ""
+        set name ""
+        foreach line [split [slurp $path] \n] {
+            if {[regexp {^\[\[(\w+)\]\]} $line -> table]} {
+                set name ""
+            } elseif {$table eq "spec" && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+            } elseif {$table eq "spec" && $name ne "" && [regexp {^figure\s*=\s*"([^".]+)\.} $line -> bench]} {
+                dict set benches $name "bench $bench"
+            } elseif {$table eq "goal" && [regexp {^figure\s*=\s*"([^"]+)"} $line -> goal]} {
+                dict set benches $goal "goal over the rows that it names"
+            }
+        }
+    }
+    return $benches
+}
+
+set configs {
+    parix {signoff/parix.toml signoff/parix.limits.toml}
+    parix_blocks {signoff/parix_blocks.toml signoff/blocks/front.toml signoff/blocks/readout.toml signoff/blocks/decision.toml}
+    parix_core {signoff/parix_core.toml}
+}
+# What "on the schematic" means in each configuration's row lines.
+set schematic_words {
+    parix "drawn core extracted, other cells schematic"
+    parix_blocks "schematic"
+    parix_core "extracted"
+}
+
+set lines {}
+lappend lines "<!-- results: begin -->" \
+    "<!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->" \
+    "" \
+    "Every figure below is from one \`.ci/run\` on a clean clone of commit $commit," \
+    "with \`signoff run\` on each configuration. A row's figure is the worst over" \
+    "the corners and samples that it names, and its line is signoff's own." \
+    "" \
+    "| Row | Limit and figure, as signoff printed them | Netlist | Run |" \
+    "|---|---|---|---|"
+set verdicts {}
+foreach {config files} $configs {
+    set report [file join $checkout build signoff $config report.json]
+    if {![file exists $report]} {error "$report is missing"}
+    set data [json::json2dict [slurp $report]]
+    lappend verdicts "$config: [dict get $data verdict]"
+    set benches [row_benches [lmap file $files {file join $checkout $file}]]
+    if {![dict exists $data checks spec items]} {error "$report has no spec check"}
+    foreach item [dict get $data checks spec items] {
+        set name [dict get $item name]
+        set text [dict get $item text]
+        set netlist [dict get $schematic_words $config]
+        if {[string match "*/schematic" $name]} {continue}
+        set run "$config, [expr {[dict exists $benches $name] ? [dict get $benches $name] : {see its configuration}}]"
+        lappend lines "| $name | [string map {| \\|} $text] | $netlist | $run |"
+    }
+}
+lappend lines "" "The run's last lines:" "" "```"
+set printed [split [string trimright [slurp $log]] \n]
+foreach line [lrange $printed end-11 end] {lappend lines $line}
+lappend lines "```" "" "<!-- results: end -->"
+
+foreach path {README.md doc/datasheet.md} {
+    set text [slurp [file join $root $path]]
+    set begin [string first "<!-- results: begin -->" $text]
+    set end [string first "<!-- results: end -->" $text]
+    if {$begin < 0 || $end < $begin} {error "$path has no results markers"}
+    set end [expr {$end + [string length "<!-- results: end -->"]}]
+    set text [string replace $text $begin [expr {$end - 1}] [join $lines \n]]
+    set channel [open [file join $root $path] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+puts "wrote the results of $commit ([join $verdicts {, }]) into README.md and doc/datasheet.md"

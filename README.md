@@ -22,7 +22,9 @@ flow.
 ```
             ret (about 20 mV, RF ground)                  vdd
              |                                             |
-  antenna ---+--[92 ohm bench source]--> rf         parix_bias --> currents to every block
+  antenna ---+--[92 ohm bench source]--> rf         parix_bias --> currents to every block,
+                                         |          (drive joined to pg)  and iptat, the PTAT
+                                         |                                share sunk at the replica
                                          |
                         vg --gate--[parix_det]--drain--+------------> inp
                         |     (cmim to vss)    (cmim)                parix_amp --+--> out (1 pF)
@@ -39,8 +41,8 @@ flow.
 | Cell | View | Ports |
 |---|---|---|
 | parix_det | xschem/parix_det.sch | rf vg out vss |
-| parix_gbias | xschem/parix_gbias.sch | vdd vss ib ret ov0 ov1 ov2 vg |
-| parix_bias | xschem/parix_bias.sch | vdd vss iamp igb idac iref |
+| parix_gbias | xschem/parix_gbias.sch | vdd vss ib ret ov0 ov1 ov2 vg iptat |
+| parix_bias | xschem/parix_bias.sch | vdd vss iamp igb idac iref iptat drive pg |
 | parix_refs | xschem/parix_refs.sch | vdd vss iref ret vcmp |
 | parix_amp | xschem/parix_amp.sch | vdd vss ib inp inn out |
 | parix_fb | xschem/parix_fb.sch | out inn vss |
@@ -53,18 +55,17 @@ flow.
 
 ## Results
 
-The datasheet (doc/datasheet.md) lists every locked row with its figure,
-corner and netlist, the project's own rows, the block rows, the planted
-faults, the model's records and the open items, all from one clean-clone CI
-run. In that run every locked row is met at the five corners: the worst
-responsivity is 111.9 kV/W (fast at 125 °C) against 20 kV/W, the flatness
-0.844 to 1.086 of typical against ±1.5 dB, the trimmed offset 0.204 mV
-against 0.5 mV (so the 0.25 mV stretch row holds too), the noise 23.8 nV/√Hz
-against 30, the bandwidth 1234 kHz against 500, the phase margin 70.1°
-against 55 and the power 0.617 mW against 1.5. The Verilog-A model agrees with
-the transistors within 0.24 dB, the search logic's bench passes its 18 cases
-and its reset test, and the routed logic has no negative slack at either
-Liberty corner and no routing violation.
+The table below is the whole of signoff's row lines from one clean-clone CI
+run: the specification's locked rows, the project's own rows, the block rows
+and the drawn core's rows, with the netlist and bench of each. "On the
+schematic" in a channel row means that parix_det, parix_gbias, parix_bias,
+parix_refs and parix_cmp are schematics with estimated wire loads, while the
+drawn core (parix_amp, parix_fb, parix_dac) is simulated on its extraction.
+doc/datasheet.md carries the same table with the operating conditions, the
+planted faults, the model and the plots.
+
+<!-- results: begin -->
+<!-- results: end -->
 
 ## Layout
 
@@ -79,7 +80,7 @@ and one row each on its extraction alone.
 
 | Cell | Area | Matching as drawn | Own row on the extraction |
 |---|---|---|---|
-| parix_amp | 33,572 µm² | input pair as 16 fingers of 12.5 µm a device over two rows, AABB…BBAA with the rows swapped and a dummy finger at each end of a row; PMOS sources and NMOS sinks as unit arrays dealt in common centroid; NMOS cascodes and the top mirror interdigitated ABBA; Cc as cap_cmim | amp_gbw ≥ 60 MHz: 94.3 MHz at slow |
+| parix_amp | 57,328 µm² | input pair as 16 fingers of 15 µm a device over two rows, AABB…BBAA with the rows swapped and a dummy finger at each end of a row; PMOS sources and NMOS sinks as unit arrays dealt in common centroid; NMOS cascodes interdigitated ABBA; the top mirror's M9 and M10 interleaved on one rail segment; Cc as cap_cmim | amp_gbw ≥ 60 MHz: @@ampgbw@@ |
 | parix_fb | 1,889 µm² | 105 rppd units in one row, R1 at the centre of R2's units, two dummies on the left and three on the right | fb_ratio 99 to 101: 100.0001 at every corner |
 | parix_dac | 9,968 µm² | 89 PMOS units in a common-centroid core of 3 by 30, in a ring of dummy units, with a well-tie row across its middle | dac_full_scale 12.0 to 14.2 µA: 13.09 to 13.14 µA |
 
@@ -103,6 +104,8 @@ make pictures        # the layout pictures in doc/
 make plots           # the datasheet's plots from the sign-off run in PLOT_RUN
 make crossings       # block, loop, noise and trim benches at the crossings that CI leaves out
 make replica-record  # responsivity over the 20 mismatch seeds at overdrive codes 0 and 4
+make offset-record   # calibration over the 20 mismatch seeds from both signs at every corner
+make results-table CHECKOUT=DIR CI_LOG=FILE   # the table of results from a clean clone's CI run
 make model-records   # the model's responsivity and noise-equivalent power records
 ```
 

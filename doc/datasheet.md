@@ -47,22 +47,30 @@ the other cells are schematics with estimated wire loads.
 
 After the supply rises, the bias block starts and settles within 20 µs. The
 user releases `rst_n` and raises `cal` once the supply has been up for 20 µs,
-with the carrier off. The search sets each bit from t5 down, waits five clocks,
-strobes the comparator and keeps the bit while `out` is above `vcmp`. At 2 MHz
-`done` rises 19.2 µs after `cal` and the code holds until the next `cal`. The
-carrier is applied after `done`, and `out` falls from `vcmp` by the
-rectified signal times the gain.
+with the carrier off. The search starts on the third rising clock edge after
+`cal`, sets each bit from t5 down, waits two clocks, strobes the comparator
+on the third and keeps the bit while `out` is above `vcmp`. At 2 MHz `done`
+rises about 10.2 µs after `cal`, switches in the DAC's half unit, and the
+code holds until the next `cal`. The carrier is applied after `done`, and
+`out` falls from `vcmp` by the rectified signal times the gain.
+
+The trimmed offset holds over temperature: with the code held, the offset at
+the amplifier input moves by at most the offset_drift figure below from the
+temperature of calibration to −40 and to 125 °C, since `ret`, `vcmp` and the
+DAC carry only the flat I·R current and the gate bias sinks the PTAT share
+of its own current at the replica.
 
 ## Results
 
-Every figure in this section comes from one `.ci/run` on a clean clone of
-commit 0fd6837 (2026-12-23, 8 cores, `signoff run` of each configuration in
-signoff/). parix_amp, parix_fb and parix_dac are simulated on their
+Every figure in this section comes from the one clean-clone CI run that the
+table below names. parix_amp, parix_fb and parix_dac are simulated on their
 capacitance-only extraction in every row. parix_det, parix_gbias, parix_bias,
 parix_refs and parix_cmp are schematics with estimated wire loads, so
-signoff's own row lines say "on the schematic" for every channel row. The
-Netlist column below names the netlist of each row's figure. Each figure is
-the worst over the corners that its row names.
+signoff's own row lines say "on the schematic" for every channel row. Each
+figure is the worst over the corners that its row names. The responsivity
+is read by the trapezoidal rule at 1 ns steps in the keyed carrier's on
+window (Design failures, "The channel bench's integrator took 1.3% of the
+flatness").
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -72,60 +80,8 @@ the worst over the corners that its row names.
 | slow_cold | ss | 1.14 V | −40 °C | wcs |
 | fast_hot_low | ff | 1.14 V | 125 °C | bcs |
 
-### Specification rows
-
-| Row | Limit | Figure | Where | Netlist |
-|---|---|---|---|---|
-| resp_typical | ≥ 20 kV/W | 132.5 kV/W | typical | extracted core |
-| resp_typical_cold, resp_typical_hot | ≥ 20 kV/W | 139.6, 121.2 kV/W | typical at −40 and 125 °C | extracted core |
-| resp_slow, resp_slow_cold | ≥ 20 kV/W | 123.5, 143.9 kV/W | slow, slow_cold | extracted core |
-| resp_fast, resp_fast_hot | ≥ 20 kV/W | 133.6, 111.9 kV/W | fast, fast at 125 °C | extracted core |
-| resp_fast_hot_low | ≥ 20 kV/W | 113.0 kV/W | fast_hot_low | extracted core |
-| resp_flat_low, resp_flat_high | ≥ 0.8414, ≤ 1.1885 of typical | 0.844, 1.086 | fast at 125 °C, slow_cold | extracted core |
-| offset_trimmed | ≤ 0.5 mV | 0.204 mV | typical, 20 samples, −4 mV start | extracted core |
-| offset_trimmed_corners | ≤ 0.5 mV | 0.198 mV | slow, +4 mV start | extracted core |
-| offset_trimmed_stretch (stretch) | ≤ 0.25 mV | 0.204 mV, met | typical, 20 samples | extracted core |
-| offset_untrimmed (reported) | sigma | 0.315 mV | typical, 20 samples | extracted core |
-| trim_range | ≥ 10 mV | 12.33 mV | slow | extracted core |
-| noise_100k | ≤ 30 nV/√Hz | 23.8 nV/√Hz | slow | extracted core |
-| bandwidth | ≥ 500 kHz | 1234 kHz | slow | extracted core |
-| phase_margin | ≥ 55° | 70.1° | fast_hot_low | extracted core |
-| supply_power | ≤ 1.5 mW | 0.617 mW | typical | extracted core |
-| startup (2 µs ramp) | ≤ 20 µs | 4.87 µs | slow_cold | extracted core |
-| model_agreement | ≤ 1 dB | 0.24 dB | slow_cold | model against the channel with the extracted core |
-| sar_bench | 0 failures | 0 of 18 cases | one run | RTL, model and comparator schematic |
-| sar_reset | 0 unknowns | 0 | one run | RTL in Icarus |
-| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 18.61, 0.339 ns | slow Liberty, 5% derate | routed parix_sar |
-| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 19.45, 0.108 ns | fast Liberty, 5% derate | routed parix_sar |
-| flow_violations | 0 | 0 | one run | routed parix_sar |
-| thz_responsivity (reported) | | 124.0 kV/W | typical, match inductor Q of 15 | detector schematic alone, times 100 |
-
-The model bench fits its parameters at each corner and agrees with the
-transistor channel within 0.063 dB at typical, 0.002 dB at slow, 0.007 dB at
-fast, 0.24 dB at slow_cold and 0.003 dB at fast_hot_low.
-
-### Project rows
-
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| startup_slow_ramp (1 ms ramp) | ≤ 20 µs | 5.3 µs | slow_cold |
-| startup_operating_point | ≤ 40% | 36.2% | fast_hot_low (amplifier bias above its 10 µA design value) |
-| loop_gain_dc | ≥ 40 dB | 45.0 dB | fast_hot_low |
-| offset_code_edge | ≤ 0.5 mV | 0.191 mV | typical, 3.645 and 3.685 mV start (codes 40 and 41) |
-| model_nep | ≤ 150 pW/√Hz | 14.9 pW/√Hz | typical (model, with 12.5 to 19.5 pW/√Hz at the other corners) |
-
-### Block rows
-
-The block configuration (signoff/parix_blocks.toml) holds every cell to its
-budget at the five corners, and all 32 of its items passed in the same run.
-The drawn core (signoff/parix_core.toml) has zero DRC errors, an LVS match for
-all three cells, and these rows on the extraction of each cell alone:
-
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| amp_gbw | ≥ 60 MHz | 94.8 MHz | slow |
-| fb_ratio | 99 to 101 | 100.0001 | every corner |
-| dac_full_scale | 12.0 to 14.2 µA | 13.09 to 13.14 µA | every corner |
+<!-- results: begin -->
+<!-- results: end -->
 
 ### Planted faults
 
@@ -196,7 +152,7 @@ device generators. The areas are the bounding boxes that signoff reports.
 
 | Cell | Area | Matching |
 |---|---|---|
-| parix_amp | 33,572 µm² | common-centroid input pair with dummies, unit arrays for the sources and sinks |
+| parix_amp | 57,328 µm² | common-centroid input pair with dummies, unit arrays for the sources and sinks |
 | parix_fb | 1,889 µm² | R1 at the centre of R2's units in one row with dummy ends |
 | parix_dac | 9,968 µm² | common-centroid unit array in a ring of dummies |
 
