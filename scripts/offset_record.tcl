@@ -58,6 +58,7 @@ foreach corner $corners {
 
 # RECORD
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+set commit [exec git -C $root rev-parse --short HEAD]
 set out [open doc/offset_record.rst w]
 puts $out "Offset record
 =============
@@ -70,7 +71,7 @@ mismatch draw with seed N. The trim quantises the offset to half an LSB
 (about 0.20 mV), so about 0.05 mV of the 0.25 mV stretch row is left for the
 comparator, the settling and the measurement.
 
-Written by \`\`make offset-record\`\` (scripts/offset_record.tcl) on $date,
+Written by \`\`make offset-record\`\` (scripts/offset_record.tcl) on $date at commit $commit,
 from \`\`signoff sim signoff/parix.toml cal --corner CORNER --samples $samples
 --at start_offset=START\`\`, with the drawn cells extracted and the others on
 their schematics.

@@ -49,11 +49,34 @@ set configs {
     parix_blocks {signoff/parix_blocks.toml signoff/blocks/front.toml signoff/blocks/readout.toml signoff/blocks/decision.toml}
     parix_core {signoff/parix_core.toml}
 }
-# What "on the schematic" means in each configuration's row lines.
-set schematic_words {
-    parix "drawn core extracted, other cells schematic"
-    parix_blocks "schematic"
-    parix_core "extracted"
+# The netlist of each row, from the configuration's values.csv: signoff
+# writes "schematic" when one cell of the run is a schematic, and in the
+# channel configuration the drawn core is then still on its extraction.
+proc netlists {checkout config} {
+    set path [file join $checkout build signoff $config spec values.csv]
+    if {![file exists $path]} {error "$path is missing"}
+    set words [dict create]
+    foreach line [lrange [split [string trim [slurp $path]] \n] 1 end] {
+        set fields [split $line ,]
+        set row [lindex $fields 0]
+        set netlist [lindex $fields end]
+        set word [dict get {schematic schematic configured extracted layout extracted} $netlist]
+        if {$config eq "parix" && $word eq "schematic"} {
+            set word "drawn core extracted, other cells schematic"
+        }
+        if {![dict exists $words $row]} {
+            dict set words $row $word
+        } elseif {[dict get $words $row] ne $word} {
+            dict set words $row "[dict get $words $row]; $word"
+        }
+    }
+    return $words
+}
+
+proc netlist_of {words name} {
+    set row [lindex [split $name /] 0]
+    if {![dict exists $words $row]} {return "not simulated"}
+    return [dict get $words $row]
 }
 
 set lines {}
@@ -73,14 +96,22 @@ foreach {config files} $configs {
     set data [json::json2dict [slurp $report]]
     lappend verdicts "$config: [dict get $data verdict]"
     set benches [row_benches [lmap file $files {file join $checkout $file}]]
+    set words [netlists $checkout $config]
     if {![dict exists $data checks spec items]} {error "$report has no spec check"}
     foreach item [dict get $data checks spec items] {
         set name [dict get $item name]
         set text [dict get $item text]
-        set netlist [dict get $schematic_words $config]
-        if {[string match "*/schematic" $name]} {continue}
+        set netlist [netlist_of $words $name]
         set run "$config, [expr {[dict exists $benches $name] ? [dict get $benches $name] : {see its configuration}}]"
         lappend lines "| $name | [string map {| \\|} $text] | $netlist | $run |"
+    }
+    # A stretch row gates nothing, so signoff gives it as a note, not an item.
+    if {[dict exists $data checks spec notes]} {
+        foreach note [dict get $data checks spec notes] {
+            if {![regexp {^stretch row (\S+), (.*)$} $note -> name text]} {continue}
+            set run "$config, [expr {[dict exists $benches $name] ? [dict get $benches $name] : {see its configuration}}]"
+            lappend lines "| $name (stretch) | [string map {| \\|} $text] | [netlist_of $words $name] | $run |"
+        }
     }
 }
 lappend lines "" "The run's last lines:" "" "```"

@@ -135,6 +135,13 @@ command and date:
   dominate the spread. It ran before the vcmp string changed and before the
   channel configuration gained rshunt, which moved noise_100k by 0.001 nV/√Hz
   and the trimmed offsets by under 0.002 mV at fast.
+- Offset record (doc/offset_record.rst, ``make offset-record``,
+  2026-12-24, commit ba2430a): the calibration over the 20 fixed mismatch
+  seeds from −4 and +4 mV at each of the five corners, extracted core. The
+  worst trimmed offset is 0.256 mV (typical, seed 2 from +4 mV), 0.213 to
+  0.249 mV at the other corners, so every one of the 200 runs meets the
+  0.5 mV row and one misses the 0.25 mV stretch row; sigma before trim is
+  0.247 to 0.292 mV.
 - Model records (doc/model_code_record.rst, doc/model_power_record.rst,
   doc/model_nep_record.rst): responsivity against overdrive code and
   temperature, against available power, and the noise-equivalent power, each
@@ -156,27 +163,17 @@ every figure.
 
 ## Run times
 
-Each bench's median wall time for one run in the clean-clone CI run of
-commit 0fd6837, where the model records ran on the same 8 cores:
+CI must stay within 25 minutes of wall time on 8 cores and 160 processor
+minutes, since a later machine may have only 2 cores and CI stops at 120
+minutes. Each bench has a budget in processor minutes, and a new bench pays
+for its time before its rows land. The calibration runs start from the
+operating point with the bias nodesets, raise `cal` at 0.6 µs and take three
+clocks a bit, at reltol 1e-3; the channel bench integrates its on window by
+the trapezoidal rule; the start-up bench takes fine steps only where it
+reads the settling.
 
-| Bench | Time per run | Runs in CI |
-|---|---|---|
-| channel | 215 s | 8 |
-| cal | 101 s | 52, and 10 more for the planted fault |
-| model | 229 s | 5, and 1 more for the planted fault |
-| startup | 200 s | 5 |
-| power | 100 s | 1 |
-| sar | 105 s | 1, and 1 more for the planted fault |
-| flow | 88 s | 1 |
-| trim | 30 s | 5 |
-| loop | 15 s | 5 |
-| noise | 11 s | 5 |
-| thz | 2 s | 1 |
-
-That run took 29 min 25 s of wall time and 190 CPU minutes. Its planted
-detector fault reran the model bench at five corners, which model_nep now
-holds at typical alone (Design failures, "The planted detector fault errored
-at fast instead of failing").
+<!-- times: begin -->
+<!-- times: end -->
 
 ## Tools
 

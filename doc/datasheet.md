@@ -83,6 +83,25 @@ flatness").
 <!-- results: begin -->
 <!-- results: end -->
 
+### Offset over mismatch at every corner
+
+CI samples mismatch at typical only. The offset record (doc/offset_record.rst,
+`make offset-record` on 2026-12-24 at commit ba2430a, extracted core) runs the
+calibration over the 20 fixed mismatch seeds from −4 and +4 mV at each corner:
+
+| Corner | Worst trimmed | Mean trimmed | Over 0.25 mV | Sigma before trim |
+|---|---|---|---|---|
+| typical | 0.256 mV | 0.116 mV | 1 of 40 | 0.263 mV |
+| slow | 0.213 mV | 0.105 mV | 0 of 40 | 0.247 mV |
+| fast | 0.230 mV | 0.108 mV | 0 of 40 | 0.292 mV |
+| slow_cold | 0.237 mV | 0.099 mV | 0 of 40 | 0.287 mV |
+| fast_hot_low | 0.249 mV | 0.112 mV | 0 of 40 | 0.253 mV |
+
+Every run meets the 0.5 mV row. The stretch figure, the worst over all 200
+runs, is 0.256 mV against the 0.25 mV stretch row (missed by one run, seed 2
+at typical from +4 mV): the trim leaves ±½ LSB (about 0.20 mV), and the rest
+of the comparator's, the DAC's and the half unit's error must fit in 0.05 mV.
+
 ### Planted faults
 
 | Fault | Slip | Caught by |
