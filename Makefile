@@ -93,15 +93,18 @@ channel: netlists sar
 # and the others at the lowest, so that they take the cores that the
 # channel's last runs leave idle rather than slow its first ones. Each report
 # is printed whole, in order; a run that leaves no exit status counts as
-# failed.
+# failed. The shell's time of each configuration (wall, user and system
+# seconds, its simulators included) goes to build/check/NAME.time for the
+# README's table of run times.
 LONGEST := signoff/parix.toml
 
 signoff: netlists sar model
 	@rm -rf build/check && mkdir -p build/check; \
+	TIMEFORMAT='%R %U %S'; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    priority=19; [ $$config = $(LONGEST) ] && priority=0; \
-	    { nice -n $$priority signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	    { time { nice -n $$priority signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; }; } 2> build/check/$$name.time & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -28,14 +28,6 @@ vfast fast 0 dc {vdd} pwl(0 0 2u {vdd})
 vslow slow 0 dc 0 pwl(0 0 1m {vdd})
 .csparam supply={vdd}
 
-* STEP
-* Corners every 0.1 us hold the step fine while the fast copy starts, over its
-* first 40 us, and while the slow copy settles after its ramp, from 1 ms; the
-* settle times are read on that grid. The ramp between them is left to the
-* error control under a 2 us cap.
-vtick_fast tick_fast 0 pulse(0 0 0 0.05u 0.05u 0 0.2u 200)
-vtick_slow tick_slow 0 pulse(0 0 1m 0.05u 0.05u 0 0.2u 250)
-
 xfast fast startup_channel
 xslow slow startup_channel
 
@@ -97,8 +89,9 @@ set op_ret = $&op_ret
 set op_vcmp = $&op_vcmp
 
 * START-UP
-* Every node starts at zero.
-tran 0.2u 1.05m 0 2u uic
+* Every node starts at zero. A 0.5 us step stops at slow_cold near 0.89 ms with a vanishing step in the slow copy's
+* npn13G2, so the step is held to 0.2 us.
+tran 0.2u 1.05m 0 0.2u uic
 let fast_iamp = @n.xfast.xafe.xbias.xmnamp0.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp1.nsg13_lv_nmos[ids]
 let fast_iamp = fast_iamp + @n.xfast.xafe.xbias.xmnamp2.nsg13_lv_nmos[ids] + @n.xfast.xafe.xbias.xmnamp3.nsg13_lv_nmos[ids]
 let fast_igb = @n.xfast.xafe.xbias.xmngbc.nsg13_lv_nmos[ids]

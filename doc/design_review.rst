@@ -314,8 +314,7 @@ README's table of results names, unless the row names another run.
        nodesets, raise `cal` at 0.6 µs and take 3 clocks a bit (WAIT = 2),
        so `done` rises at 10.75 µs; they and the power run use reltol 1e-3
        (codes unchanged, offsets within 0.05 µV). The channel bench
-       integrates its on window by the trapezoidal rule at 1 ns. The
-       start-up bench holds fine steps only where it reads the settling.
+       integrates its on window by the trapezoidal rule at 1 ns.
      - CI wall time and CPU time, and each bench's CPU time and budget, in
        the README: @@ci@@.
    * - R35
@@ -326,4 +325,9 @@ README's table of results names, unless the row names another run.
      - A record of the calibration over the 20 fixed seeds from both signs
        at each corner, ``make offset-record``; the datasheet's stretch
        figure comes from it.
-     - The offset record: @@offrec@@.
+     - The offset record (``make offset-record``, 2026-12-24, commit ba2430a,
+       extracted core): worst trimmed 0.256 mV at typical (seed 2 from
+       +4 mV), 0.213 to 0.249 mV at the other corners (0.249 mV at
+       fast_hot_low), sigma before trim 0.247 to 0.292 mV. All 200 runs meet
+       0.5 mV; one misses the 0.25 mV stretch row, which stands in
+       signoff/pending.

@@ -504,3 +504,16 @@ step (within 0.12% of the 0.1 ns runs, in 120 s a run against 170 s), and
 averages the last 0.2 µs (40 carrier periods) of the on window after 0.6 µs
 of fine steps. The model bench builds its channels from the same deck. The
 looser reltol is no use here: it moved the response by 2%.
+
+The start-up bench with a coarser step stopped at fast
+------------------------------------------------------
+
+To save processor time the start-up bench was given a 2 µs cap on its step,
+with corners every 0.1 µs only over the fast copy's first 40 µs and the slow
+copy's settling after 1 ms. At typical and slow_cold it read the same
+settling (3.56 and 4.98 µs) in a third of the time, but in the clean-clone
+CI run of commit 06cb0df the run at fast stopped with "timestep too small"
+at 8.53 µs on node xfast.xafe.xbias.a, inside the fine window, so the three
+start-up rows had no value there. Fix: the bench keeps its 0.2 µs cap over
+the whole run (about 200 s a run), which its comment already asks for after
+an earlier stop at slow_cold; CI's budget holds it.

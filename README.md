@@ -168,9 +168,8 @@ minutes, since a later machine may have only 2 cores and CI stops at 120
 minutes. Each bench has a budget in processor minutes, and a new bench pays
 for its time before its rows land. The calibration runs start from the
 operating point with the bias nodesets, raise `cal` at 0.6 µs and take three
-clocks a bit, at reltol 1e-3; the channel bench integrates its on window by
-the trapezoidal rule; the start-up bench takes fine steps only where it
-reads the settling.
+clocks a bit, at reltol 1e-3, and the channel bench integrates its on window
+by the trapezoidal rule at 1 ns steps.
 
 <!-- times: begin -->
 <!-- times: end -->

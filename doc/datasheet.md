@@ -148,7 +148,10 @@ of 15.7 nV/√Hz with its 1/f corner at 32.7 kHz.
 
 The records run on the model at typical, fitted at each temperature, and each
 checks three points against the transistor channel (`make model-records`,
-2026-12-23, extracted core).
+2026-12-23, extracted core). They ran before the readout was redrawn for
+headroom, before the gate bias sank its PTAT share at the replica and before
+the channel bench moved to the trapezoidal rule, and have not been rerun
+since, so their figures describe that earlier channel.
 
 - Responsivity against code and temperature (doc/model_code_record.rst): at
   code 4 the model gives 139.2, 131.6 and 118.0 kV/W at −40, 27 and 125 °C,
@@ -197,9 +200,12 @@ and run folders of the CI run named above, and from the model's records.
 
 ## Open items
 
-signoff/pending is empty: every locked row is met. The specification leaves a differential cross-coupled detector pair and a
-multi-pixel column for later. parix_det, parix_gbias, parix_bias, parix_refs
-and parix_cmp are not drawn, since the specification lays out only the
-amplifier, its divider and the DAC, so every channel figure is on those
-schematics with estimated wire loads. ngspice has no periodic noise analysis,
-so the comparator's noise during calibration is not simulated.
+Every locked row is met at the five corners, and signoff/pending holds only
+the project's own rows: the stretch row offset_trimmed_stretch (0.25 mV, which
+gates nothing) is missed at typical by one of the 40 mismatch runs, 0.2555 mV,
+and the offset record above gives 0.256 mV as the worst over every corner; and
+the specification's later parts are not built yet, a differential
+cross-coupled detector pair and a multi-pixel column. parix_det, parix_gbias, parix_bias, parix_refs and
+parix_cmp are not drawn, so every channel figure is on those schematics with
+estimated wire loads. ngspice has no periodic noise analysis, so the
+comparator's noise during calibration is not simulated.
