@@ -188,7 +188,9 @@ Later cases
      - The start-up bench watches ret and vcmp beside the bias currents and
        vg, each within 1% of its final value, and the operating-point error
        also compares ret with 20 mV and vcmp with 0.7 V. With the fast-start
-       gates both settle before cal rises at 22 µs.
+       gates both settle before cal rises at 22 µs. (Since R34 the
+       calibration runs start from the operating point; the start-up rows
+       still hold the settling after the ramp.)
      - Rows startup and startup_slow_ramp and our own row
        startup_operating_point at all five corners (bench startup).
    * - R15
@@ -230,11 +232,13 @@ README's table of results names, unless the row names another run.
      - Serious
      - parix_bias gives the PTAT share of `igb` as its own output `iptat`,
        which parix_gbias sinks at the replica's top node, so only flat I·R
-       current reaches `ret`; `ret`'s bottom resistor is 6 units in
-       parallel (R29). bias_ir_flat tightened from ±5% to ±2%.
+       current reaches `ret`; `ret`'s bottom resistor is resized to
+       0.367 unit, its lower part six units in parallel (R29). bias_ir_flat tightened from ±5% to ±2%.
      - Our own row offset_drift ≤ 0.25 mV at five corners (benches/drift.sp,
        operating points at the corner's temperature, −40 and 125 °C):
-       @@drift@@. Block row bias_ir_flat ≤ 2%: @@irflat@@. Known-answer
+       0.083 (typical), 0.026 (slow), 0.158 (fast), 0.026
+       (slow_cold) and 0.104 mV (fast_hot_low), against 0.42 to 0.57 mV
+       before. Block row bias_ir_flat ≤ 2%: 0.31 to 0.65%. Known-answer
        cases drift_cold, drift_hot, drift_no_hot and drift_railed.
    * - R18
      - The readout sat at its saturation edge at fast_hot_low: input pair
@@ -248,8 +252,11 @@ README's table of results names, unless the row names another run.
      - Our own rows readout_headroom_high and readout_headroom_low
        (benches/headroom.tcl, Vds − Vdsat of every parix_amp device inside
        the channel on its extraction, diode-connected devices apart) ≥ 50 mV:
-       @@headroom@@; loop_gain_high and loop_gain_low ≥ 40 dB with `out`
-       near 0.70 and 0.25 V: @@loopgain@@. Known-answer cases headroom_*,
+       at 0.70 V 79.3, 78.0, 77.7, 87.4 and 55.3 mV, at 0.25 V 79.6, 60.7,
+       78.0, 87.5 and 52.1 mV (typical, slow, fast, slow_cold,
+       fast_hot_low); loop_gain_high and loop_gain_low ≥ 40 dB with `out`
+       near 0.70 and 0.25 V: 45.4 and 41.8 dB at fast_hot_low, the least
+       of the five corners. Known-answer cases headroom_*,
        levels_* and loop_levels_*.
    * - R20
      - The bias core's loop had no stability row (70.6 to 80.3° at review).
@@ -258,7 +265,8 @@ README's table of results names, unless the row names another run.
        mirror gates as `pg`; parix_afe joins them, and the block bench opens
        the loop there.
      - Block row bias_loop_phase_margin ≥ 45° at five corners
-       (benches/blocks/bias_loop.sp): @@biaspm@@. Known-answer cases
+       (benches/blocks/bias_loop.sp): 75.5 (typical), 80.2 (slow), 70.3 (fast), 71.9 (slow_cold)
+       and 79.8° (fast_hot_low). Known-answer cases
        loop_gain_two_pole and loop_gain_no_crossing of its measure.
    * - R24
      - The datasheet and README quoted the run of an older commit, whose
@@ -300,11 +308,13 @@ README's table of results names, unless the row names another run.
      - Serious
      - The ladder carries all of `igb`; only its PTAT share is sunk at the
        replica's top node, so the overdrive law holds (gbias_overdrive
-       @@overdrive@@), and `ret`'s bottom resistor is resized so that
+       193.9 to 204.2 mV over the five corners, in its 192 to
+       208 mV window), and `ret`'s bottom resistor is resized so that
        trim_range keeps its margin.
-     - In the same run: resp_fast_hot @@respfh@@, resp_flat_low and
-       resp_flat_high @@flat@@, trim_range @@trim@@, refs_noise
-       @@refsnoise@@.
+     - In the same run: resp_fast_hot 113.9 kV/W, resp_flat_low and
+       resp_flat_high 0.8537 and 1.0645 of typical (against 0.8414 and
+       1.1885), trim_range 12.44 mV at slow_cold against 10, refs_noise
+       4.63 nV/√Hz at slow against 5.
    * - R34
      - The CI savings did not pay for the additions: the built channel's CI
        took 180 to 190 CPU minutes, and the first run with this issue's rows
@@ -316,7 +326,9 @@ README's table of results names, unless the row names another run.
        (codes unchanged, offsets within 0.05 µV). The channel bench
        integrates its on window by the trapezoidal rule at 1 ns.
      - CI wall time and CPU time, and each bench's CPU time and budget, in
-       the README: @@ci@@.
+       the README: 18 min 8 s of wall time and 142 processor minutes
+       on 8 cores in the clean-clone CI run of commit fbdaf62, every
+       configuration SIGNOFF PASS (41 min 27 s and 307 minutes before).
    * - R35
      - Over mismatch at fast_hot_low the trimmed offset left the stretch
        row (0.265 mV at review; 0.228 mV at slow), while CI samples

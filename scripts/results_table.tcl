@@ -73,8 +73,20 @@ proc netlists {checkout config} {
     return $words
 }
 
+# The project's own commands say what they simulate themselves, so their
+# rows name it here instead of what values.csv writes.
+set command_netlists {
+    "bench flow" "routed parix_sar, kit Liberty"
+    "bench sar" "parix_sar RTL, channel model and parix_cmp schematic"
+    "bench model" "model fitted on the channel, drawn core extracted, other cells schematic"
+}
+
 proc netlist_of {words name} {
+    global benches command_netlists
     set row [lindex [split $name /] 0]
+    if {[dict exists $benches $row] && [dict exists $command_netlists [dict get $benches $row]]} {
+        return [dict get $command_netlists [dict get $benches $row]]
+    }
     if {![dict exists $words $row]} {return "not simulated"}
     return [dict get $words $row]
 }
@@ -104,6 +116,13 @@ foreach {config files} $configs {
         set netlist [netlist_of $words $name]
         set run "$config, [expr {[dict exists $benches $name] ? [dict get $benches $name] : {see its configuration}}]"
         lappend lines "| $name | [string map {| \\|} $text] | $netlist | $run |"
+    }
+    # Goals are figures over several rows, checked apart from the rows.
+    if {[dict exists $data checks goals items]} {
+        foreach item [dict get $data checks goals items] {
+            set name [dict get $item name]
+            lappend lines "| $name | [string map {| \\|} [dict get $item text]] | as its rows | $config, goal over the rows that it names |"
+        }
     }
     # A stretch row gates nothing, so signoff gives it as a note, not an item.
     if {[dict exists $data checks spec notes]} {

@@ -80,7 +80,114 @@ flatness").
 | slow_cold | ss | 1.14 V | −40 °C | wcs |
 | fast_hot_low | ff | 1.14 V | 125 °C | bcs |
 
+The table's commit is the last that changed the design, its benches or its
+configurations; the commit that carries the table adds only documents, the
+layout picture and the two table generators (scripts/results_table.tcl and
+scripts/ci_times.tcl).
+
 <!-- results: begin -->
+<!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->
+
+Every figure below is from one `.ci/run` on a clean clone of commit fbdaf62,
+with `signoff run` on each configuration. A row's figure is the worst over
+the corners and samples that it names, and its line is signoff's own.
+
+| Row | Limit and figure, as signoff printed them | Netlist | Run |
+|---|---|---|---|
+| resp_typical | 133.427 kV/W (at least 20) at typical | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_typical_cold | 141.419 kV/W (at least 20) at typical temp=-40 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_typical_hot | 120.55 kV/W (at least 20) at typical temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_slow | 123.834 kV/W (at least 20) at slow | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_slow_cold | 142.031 kV/W (at least 20) at slow_cold | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast | 135.572 kV/W (at least 20) at fast | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast_hot | 113.907 kV/W (at least 20) at fast temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast_hot_low | 115.559 kV/W (at least 20) at fast_hot_low | drawn core extracted, other cells schematic | parix, bench channel |
+| offset_trimmed | 0.2555266 mV (at most 0.5) at typical start_offset=0.004 sample 2; 40 values from 0.0024866 to 0.25553 | drawn core extracted, other cells schematic | parix, bench cal |
+| offset_trimmed_corners | 0.1694138 mV (at most 0.5) at typical start_offset=0.004; 10 values from 0.002976 to 0.16941 | drawn core extracted, other cells schematic | parix, bench cal |
+| trim_range | 12.44316 mV (at least 10) at slow_cold; 5 values from 12.443 to 13.295 | drawn core extracted, other cells schematic | parix, bench trim |
+| noise_100k | 23.37729 nV/rtHz (at most 30) at slow; 5 values from 16.477 to 23.377 | drawn core extracted, other cells schematic | parix, bench noise |
+| bandwidth | 1375.211 kHz (at least 500) at slow; 5 values from 1375.2 to 2485.7 | drawn core extracted, other cells schematic | parix, bench loop |
+| phase_margin | 63.8884 deg (at least 55) at fast; 5 values from 63.888 to 70.412 | drawn core extracted, other cells schematic | parix, bench loop |
+| supply_power | 0.5565512 mW (at most 1.5) at typical | drawn core extracted, other cells schematic | parix, bench power |
+| startup | 4.947599 us (at most 20) at slow_cold; 5 values from 2.4786 to 4.9476 | drawn core extracted, other cells schematic | parix, bench startup |
+| model_agreement | 0.0289 dB (at most 1) at fast; 5 values from 0.005 to 0.0289 | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
+| sar_bench | 0 (at most 0) at typical | parix_sar RTL, channel model and parix_cmp schematic | parix, bench sar |
+| sar_reset | 0 (at most 0) at typical | parix_sar RTL, channel model and parix_cmp schematic | parix, bench sar |
+| flow_setup_slow | 18.5633 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
+| flow_hold_slow | 0.3323 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
+| flow_setup_fast | 19.4388 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
+| flow_hold_fast | 0.1068 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
+| flow_violations | 0 (at most 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
+| startup_slow_ramp | 5.3 us (at most 20) at slow_cold; 5 values from 0 to 5.3 | drawn core extracted, other cells schematic | parix, bench startup |
+| startup_operating_point | 36.19567 % (at most 40) at fast_hot_low; 5 values from 5.5619 to 36.196 | drawn core extracted, other cells schematic | parix, bench startup |
+| offset_drift | 0.1584995 mV (at most 0.25) at fast; 5 values from 0.026285 to 0.1585 | drawn core extracted, other cells schematic | parix, bench drift |
+| loop_gain_dc | 45.3454 dB (at least 40) at fast_hot_low; 5 values from 45.345 to 56.507 | drawn core extracted, other cells schematic | parix, bench loop |
+| loop_gain_high | 45.41509 dB (at least 40) at fast_hot_low; 5 values from 45.415 to 56.576 | drawn core extracted, other cells schematic | parix, bench loop |
+| loop_gain_low | 41.80099 dB (at least 40) at fast_hot_low; 5 values from 41.801 to 53.374 | drawn core extracted, other cells schematic | parix, bench loop |
+| readout_headroom_high | 55.3 mV (at least 50) at fast_hot_low; 5 values from 55.3 to 87.43 | drawn core extracted, other cells schematic | parix, bench headroom |
+| readout_headroom_low | 52.08 mV (at least 50) at fast_hot_low; 5 values from 52.08 to 87.46 | drawn core extracted, other cells schematic | parix, bench headroom |
+| offset_code_edge | 0.1895989 mV (at most 0.5) at typical start_offset=0.0035675; 2 values from 0.18333 to 0.1896 | drawn core extracted, other cells schematic | parix, bench cal |
+| model_nep | 14.4481 pW/rtHz (at most 150) at typical | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
+| resp_flat_low | 0.8537 (at least 0.8414) | as its rows | parix, goal over the rows that it names |
+| resp_flat_high | 1.0645 (at most 1.1885) | as its rows | parix, goal over the rows that it names |
+| offset_trimmed_stretch (stretch) | missed on the schematic: 0.2555266 mV (at most 0.25) at typical start_offset=0.004 sample 2; 40 values from 0.0024866 to 0.25553, 1 outside | drawn core extracted, other cells schematic | parix, bench cal |
+| offset_untrimmed (stretch) | measured on the schematic: 0.2631002 mV (no limit) at typical start_offset=-0.004, sigma of 20 samples; 2 values from 0.2631 to 0.29585 | drawn core extracted, other cells schematic | parix, bench cal |
+| thz_responsivity (stretch) | measured on the schematic: 124.0432 kV/W (no limit) at typical | drawn core extracted, other cells schematic | parix, bench thz |
+| det_channel | 4.036708 kOhm (at least 1.2, at most 6) at slow; 5 values from 3.4057 to 4.0367 | schematic | parix_blocks, bench det |
+| det_drain_carrier | 0.01772926 (at most 0.1) at fast; 5 values from 0.01224 to 0.017729 | schematic | parix_blocks, bench det |
+| gbias_overdrive | 193.8519 mV (at least 192, at most 208) at slow; 5 values from 193.85 to 204.17 | schematic | parix_blocks, bench gbias |
+| gbias_headroom | 276.969 mV (at least 150) at slow_cold; 5 values from 276.97 to 494.07 | schematic | parix_blocks, bench gbias |
+| bias_ir_flat | 0.6481633 % (at most 2) at slow; 5 values from 0.31325 to 0.64816 | schematic | parix_blocks, bench bias |
+| bias_currents | 36.2925 % (at most 40) at fast_hot_low; 5 values from 5.476 to 36.292 | schematic | parix_blocks, bench bias |
+| bias_settle | 1.184236 us (at most 20) at fast_hot_low; 5 values from 0.2428 to 1.1842 | schematic | parix_blocks, bench bias |
+| bias_settle_slow | 0 us (at most 20) at typical; 5 values from 0 to 0 | schematic | parix_blocks, bench bias |
+| bias_supply | 33.69931 uA (at most 50) at fast_hot_low; 5 values from 23.888 to 33.699 | schematic | parix_blocks, bench bias |
+| bias_loop_phase_margin | 70.2915 deg (at least 45) at fast; 5 values from 70.291 to 80.156 | schematic | parix_blocks, bench bias_loop |
+| refs_ret | 20.79072 mV (at least 19, at most 21) at fast; 5 values from 19.838 to 20.791 | schematic | parix_blocks, bench refs |
+| refs_vcmp | 0.6774535 V (at least 0.665, at most 0.735) at slow_cold; 5 values from 0.67745 to 0.71116 | schematic | parix_blocks, bench refs |
+| refs_current | 39.51603 uA (at most 40) at fast; 5 values from 30.714 to 39.516 | schematic | parix_blocks, bench refs |
+| refs_noise | 4.633196 nV/rtHz (at most 5) at slow; 5 values from 3.3828 to 4.6332 | schematic | parix_blocks, bench refs |
+| dac_lsb | 208.71 nA (at least 190, at most 225) at fast_hot_low; 5 values from 208.1 to 208.71 | extracted | parix_blocks, bench dac |
+| dac_full_scale | 13.1356 uA (at least 12, at most 14.2) at fast; 5 values from 13.092 to 13.136 | extracted | parix_blocks, bench dac |
+| dac_half | 0.5055705 LSB (at least 0.4, at most 0.6) at slow_cold; 5 values from 0.5038 to 0.50557 | extracted | parix_blocks, bench dac |
+| dac_dnl_mid | 0.03244174 LSB (at most 0.5) at slow; 5 values from 0.018184 to 0.032442 | extracted | parix_blocks, bench dac |
+| dac_unit_sigma | 0.006927215 (at most 0.01) at typical, sigma/mean of 20 samples | extracted | parix_blocks, bench dac |
+| amp_gbw_typical | 134.7208 MHz (at least 100) at typical | extracted | parix_blocks, bench amp |
+| amp_gbw | 99.19985 MHz (at least 60) at slow; 5 values from 99.2 to 174.34 | extracted | parix_blocks, bench amp |
+| amp_a0 | 85.03845 dB (at least 80) at fast_hot_low; 5 values from 85.038 to 95.349 | extracted | parix_blocks, bench amp |
+| amp_closed_bw | 1698.437 kHz (at least 500) at slow; 5 values from 1698.4 to 3365.8 | extracted | parix_blocks, bench amp |
+| amp_pm | 61.7557 deg (at least 55) at fast; 5 values from 61.756 to 70.105 | extracted | parix_blocks, bench amp |
+| amp_noise | 16.43885 nV/rtHz (at most 18) at slow; 5 values from 11.143 to 16.439 | extracted | parix_blocks, bench amp |
+| amp_current | 403.024 uA (at most 550) at fast_hot_low; 5 values from 386.04 to 403.02 | extracted | parix_blocks, bench amp |
+| amp_rest | 0.7432319 V (at least 0.6, at most 0.8) at slow_cold; 5 values from 0.66796 to 0.74323 | extracted | parix_blocks, bench amp |
+| amp_swing | 0.4903844 % (at most 2) at fast_hot_low; 5 values from 0.091924 to 0.49038 | extracted | parix_blocks, bench amp |
+| amp_offset_sigma | 0.2475369 mV (at most 1) at typical, sigma of 20 samples | extracted | parix_blocks, bench amp |
+| cmp_delay | 1.795198 ns (at most 50) at slow; 5 values from 0.84844 to 1.7952 | schematic | parix_blocks, bench cmp |
+| cmp_offset | 2.26801 mV (at most 5) at typical, sigma of 20 samples | schematic | parix_blocks, bench cmp |
+| search_code | 0 (at least 0, at most 0) at typical target=37.3; 15 values from 0 to 0 | schematic | parix_blocks, bench search |
+| search_time | 10.25059 us (at most 20) at slow_cold; 5 values from 10.251 to 10.251 | schematic | parix_blocks, bench search |
+| fb_ratio | 100.0001 (at least 99, at most 101) at slow; 5 values from 100 to 100 | extracted | parix_core, bench fb |
+| dac_full_scale | 13.1356 uA (at least 12, at most 14.2) at fast; 5 values from 13.092 to 13.136 | extracted | parix_core, bench dac |
+| amp_gbw | 99.19985 MHz (at least 60) at slow; 5 values from 99.2 to 174.34 | extracted | parix_core, bench amp |
+| corners | typical, slow, fast, slow_cold, fast_hot_low | not simulated | parix_core, see its configuration |
+
+The run's last lines:
+
+```
+        note: mismatch was not simulated
+N/A   goals        no [[goal]] has a bound
+PASS  faults       1 of 1 items passed, 13 s
+figures: parix_fb.area_um2=1889.3 parix_dac.area_um2=9968.4 parix_amp.area_um2=57328
+SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
+== signoff/pending
+# Open items of the specification. Keys without a colon are the project's own:
+# parts not built yet and rows that gate nothing, printed by CI beside the verdict.
+differential_pair        not built yet: the specification's differential cross-coupled detector pair follows once every analog cell is drawn
+pixel_column             not built yet: the specification's multi-pixel column follows the differential pair
+offset_trimmed_stretch   the stretch row (0.25 mV, gates nothing) is missed at typical by one of 40 mismatch runs, 0.2555 mV with seed 2 from +4 mV; the offset record's worst over all five corners is 0.256 mV
+CI wall time: 1088 s
+```
+
 <!-- results: end -->
 
 ### Offset over mismatch at every corner
@@ -106,9 +213,9 @@ of the comparator's, the DAC's and the half unit's error must fit in 0.05 mV.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| garbled_comparator | the comparator's output reaches the logic through an inverter | offset_trimmed_corners |
+| garbled_comparator | the comparator's output reaches the logic through an inverter | offset_trimmed_corners: all 10 runs give no offset, since the gain from the 1 mV step leaves its 90 to 110 window, and the measure says so |
 | done_pulse | `done` falls one clock after it rises, so the half unit switches off again | sar_bench (18 of 18 cases fail) |
-| detector_width_slip | the detector drawn 100 µm wide instead of 1 µm | model_nep (589 pW/√Hz at typical) |
+| detector_width_slip | the detector drawn 100 µm wide instead of 1 µm | model_nep (910 pW/√Hz at typical against 150) |
 | fb_tap_slip | the divider's tap drawn one unit along the array | LVS of parix_fb |
 
 ## Model
@@ -140,9 +247,13 @@ extracted: the gate bias and the detector's conductance against gate voltage
 for G, n and the threshold, and the channel's analog part with its code held
 for the gain, pole, trim LSB, `ret`, `vcmp`, the output swing and the noise.
 It then runs the model and the transistor channel on the same keyed carrier at
-−30 dBm. At typical the fit gave n = 1.146, a readout gain of 99.81, an LSB of
-0.411 mV at the input, a closed-loop pole of 1.89 MHz and a white readout noise
-of 15.7 nV/√Hz with its 1/f corner at 32.7 kHz.
+−30 dBm. In the CI run of the table above, the fit at typical gave
+n = 1.146, a readout gain of 99.76, an LSB of 0.411 mV at the input, a
+closed-loop pole of 2.21 MHz and a white readout noise of 15.2 nV/√Hz with
+its 1/f corner at 34.7 kHz, and the model agreed with the transistor channel
+within 0.010 dB at typical, 0.009 dB at slow, 0.029 dB at fast, 0.014 dB at
+slow_cold and 0.005 dB at fast_hot_low. Both channels are read by the same
+deck, so they share its trapezoidal on window.
 
 ### Records
 
@@ -207,5 +318,9 @@ and the offset record above gives 0.256 mV as the worst over every corner; and
 the specification's later parts are not built yet, a differential
 cross-coupled detector pair and a multi-pixel column. parix_det, parix_gbias, parix_bias, parix_refs and
 parix_cmp are not drawn, so every channel figure is on those schematics with
-estimated wire loads. ngspice has no periodic noise analysis, so the
-comparator's noise during calibration is not simulated.
+estimated wire loads. The redrawn parix_amp's n-well rows run the full width
+of the cell while the PMOS rows above the cascodes fill about two thirds of
+it, so about a fifth of its 57,328 µm² is empty well; compacting it is left
+for the issue that draws the rest of the channel. ngspice has no periodic
+noise analysis, so the comparator's noise during calibration is not
+simulated.
