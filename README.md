@@ -61,8 +61,8 @@ and the drawn core's rows, with the netlist and bench of each. "On the
 schematic" in a channel row means that parix_det, parix_gbias, parix_bias,
 parix_refs and parix_cmp are schematics with estimated wire loads, while the
 drawn core (parix_amp, parix_fb, parix_dac) is simulated on its extraction.
-doc/datasheet.md carries the same table with the operating conditions, the
-planted faults, the model and the plots.
+The datasheet ("Parix terahertz detector channel") carries the same table
+with the operating conditions, the planted faults, the model and the plots.
 
 The table's commit is the last that changed the design, its benches or its
 configurations; the commit that carries the table adds only documents, the
@@ -242,7 +242,7 @@ command and date:
   dominate the spread. It ran before the vcmp string changed and before the
   channel configuration gained rshunt, which moved noise_100k by 0.001 nV/√Hz
   and the trimmed offsets by under 0.002 mV at fast.
-- Offset record (doc/offset_record.rst, ``make offset-record``,
+- Offset record ("Offset record", ``make offset-record``,
   2026-12-24, commit ba2430a): the calibration over the 20 fixed mismatch
   seeds from −4 and +4 mV at each of the five corners, extracted core. The
   worst trimmed offset is 0.256 mV (typical, seed 2 from +4 mV), 0.213 to

@@ -192,7 +192,7 @@ CI wall time: 1088 s
 
 ### Offset over mismatch at every corner
 
-CI samples mismatch at typical only. The offset record (doc/offset_record.rst,
+CI samples mismatch at typical only. The offset record ("Offset record",
 `make offset-record` on 2026-12-24 at commit ba2430a, extracted core) runs the
 calibration over the 20 fixed mismatch seeds from −4 and +4 mV at each corner:
 
