@@ -326,8 +326,9 @@ README's table of results names, unless the row names another run.
        (codes unchanged, offsets within 0.05 µV). The channel bench
        integrates its on window by the trapezoidal rule at 1 ns.
      - CI wall time and CPU time, and each bench's CPU time and budget, in
-       the README: 18 min 8 s of wall time and 142 processor minutes
-       on 8 cores in the clean-clone CI run of commit fbdaf62, every
+       the README: 14 min 27 s of wall time and 113 processor minutes
+       on 8 cores in the clean-clone CI run of commit 85a8000, and 18 min
+       8 s and 142 minutes for the same design at fbdaf62, every
        configuration SIGNOFF PASS (41 min 27 s and 307 minutes before).
    * - R35
      - Over mismatch at fast_hot_low the trimmed offset left the stretch

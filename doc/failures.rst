@@ -491,7 +491,7 @@ read, for typical and fast at 125 °C (kV/W, ratio):
 Step and method in the on window           typical    fast 125   ratio
 =========================================  =========  =========  =======
 Gear, 1 ns, 1 µs average (as landed)       132.957    111.719    0.8403
-Gear, 0.5 ns, 0.2 µs average               133.568
+Gear, 0.5 ns, 0.2 µs average               133.568    114.092    0.8542
 Gear, 0.2 ns, 1 µs average                 133.684    114.125    0.8537
 Gear, 0.2 ns, 0.2 µs average               133.584    114.017    0.8535
 Gear, 0.1 ns, 0.2 µs average               133.573    114.015    0.8536

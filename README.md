@@ -64,15 +64,15 @@ drawn core (parix_amp, parix_fb, parix_dac) is simulated on its extraction.
 The datasheet ("Parix terahertz detector channel") carries the same table
 with the operating conditions, the planted faults, the model and the plots.
 
-The table's commit is the last that changed the design, its benches or its
-configurations; the commit that carries the table adds only documents, the
-layout picture and the two table generators (scripts/results_table.tcl and
-scripts/ci_times.tcl).
+The commit that carries the table changes only documents after the commit
+that it names; the design, its benches and its configurations last changed
+in commit fbdaf62, whose own clean-clone run read the same figures, every
+one.
 
 <!-- results: begin -->
 <!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->
 
-Every figure below is from one `.ci/run` on a clean clone of commit fbdaf62,
+Every figure below is from one `.ci/run` on a clean clone of commit 85a8000,
 with `signoff run` on each configuration. A row's figure is the worst over
 the corners and samples that it names, and its line is signoff's own.
 
@@ -160,7 +160,7 @@ The run's last lines:
 ```
         note: mismatch was not simulated
 N/A   goals        no [[goal]] has a bound
-PASS  faults       1 of 1 items passed, 13 s
+PASS  faults       1 of 1 items passed, 11 s
 figures: parix_fb.area_um2=1889.3 parix_dac.area_um2=9968.4 parix_amp.area_um2=57328
 SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
 == signoff/pending
@@ -169,7 +169,7 @@ SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
 differential_pair        not built yet: the specification's differential cross-coupled detector pair follows once every analog cell is drawn
 pixel_column             not built yet: the specification's multi-pixel column follows the differential pair
 offset_trimmed_stretch   the stretch row (0.25 mV, gates nothing) is missed at typical by one of 40 mismatch runs, 0.2555 mV with seed 2 from +4 mV; the offset record's worst over all five corners is 0.256 mV
-CI wall time: 1088 s
+CI wall time: 867 s
 ```
 
 <!-- results: end -->
@@ -278,12 +278,16 @@ operating point with the bias nodesets, raise `cal` at 0.6 µs and take three
 clocks a bit, at reltol 1e-3, and the channel bench integrates its on window
 by the trapezoidal rule at 1 ns steps.
 
+The machine's speed varies from run to run: the clean-clone run of fbdaf62,
+the same design, took 18 min 8 s and 142 processor minutes, with the channel
+configuration at 115.8, the blocks at 22.4 and the core at 3.1 minutes.
+
 <!-- times: begin -->
 <!-- Written by scripts/ci_times.tcl from the run below; do not edit by hand. -->
 
-The clean-clone CI run of commit fbdaf62 took 18 min 8 s of wall time and
-142 processor minutes on 8 cores, against 25 minutes and 160; the three
-configurations took 141 of those minutes and the build and tests the rest.
+The clean-clone CI run of commit 85a8000 took 14 min 27 s of wall time and
+113 processor minutes on 8 cores, against 25 minutes and 160; the three
+configurations took 113 of those minutes and the build and tests the rest.
 For each bench of the channel configuration, its runs (with the reruns of the
 planted faults), the median and the sum of their times; for the two other
 configurations, their processor time as a whole. Budgets are processor minutes
@@ -291,22 +295,22 @@ configurations, their processor time as a whole. Budgets are processor minutes
 
 | Bench | Runs | Median a run | Sum | Budget |
 |---|---|---|---|---|
-| cal | 62 (10 for faults) | 40 s | 40.5 min | 42 min |
-| channel | 8 | 166 s | 21.9 min | 23 min |
-| drift | 5 | 22 s | 1.7 min | 2 min |
-| flow | 1 | 91 s | 1.5 min | 2 min |
-| headroom | 5 | 8 s | 1.1 min | 2 min |
-| loop | 5 | 48 s | 4.0 min | 5 min |
-| model | 6 (1 for faults) | 188 s | 18.2 min | 20 min |
-| noise | 5 | 13 s | 1.1 min | 2 min |
-| power | 1 | 38 s | 0.6 min | 1 min |
-| sar | 2 (1 for faults) | 82 s | 2.8 min | 4 min |
-| startup | 5 | 264 s | 21.3 min | 22 min |
-| thz | 1 | 1 s | 0.0 min | 1 min |
-| trim | 5 | 35 s | 3.9 min | 4 min |
-| all of parix | | | 115.8 min processor, 17.7 min wall | |
-| all of parix_blocks | 120 | | 22.4 min processor, 17.8 min wall | 23 min |
-| all of parix_core | 15 | | 3.1 min processor, 14.5 min wall | 4 min |
+| cal | 62 (10 for faults) | 29 s | 29.4 min | 42 min |
+| channel | 8 | 126 s | 16.9 min | 23 min |
+| drift | 5 | 14 s | 1.2 min | 2 min |
+| flow | 1 | 74 s | 1.2 min | 2 min |
+| headroom | 5 | 7 s | 1.1 min | 2 min |
+| loop | 5 | 29 s | 3.1 min | 5 min |
+| model | 6 (1 for faults) | 133 s | 14.5 min | 20 min |
+| noise | 5 | 8 s | 0.7 min | 2 min |
+| power | 1 | 28 s | 0.5 min | 1 min |
+| sar | 2 (1 for faults) | 76 s | 2.5 min | 4 min |
+| startup | 5 | 202 s | 16.4 min | 22 min |
+| thz | 1 | 2 s | 0.0 min | 1 min |
+| trim | 5 | 25 s | 2.8 min | 4 min |
+| all of parix | | | 88.6 min processor, 14.2 min wall | |
+| all of parix_blocks | 120 | | 21.6 min processor, 14.1 min wall | 23 min |
+| all of parix_core | 15 | | 2.5 min processor, 10.8 min wall | 4 min |
 
 <!-- times: end -->
 

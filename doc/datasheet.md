@@ -80,15 +80,15 @@ flatness").
 | slow_cold | ss | 1.14 V | −40 °C | wcs |
 | fast_hot_low | ff | 1.14 V | 125 °C | bcs |
 
-The table's commit is the last that changed the design, its benches or its
-configurations; the commit that carries the table adds only documents, the
-layout picture and the two table generators (scripts/results_table.tcl and
-scripts/ci_times.tcl).
+The commit that carries the table changes only documents after the commit
+that it names; the design, its benches and its configurations last changed
+in commit fbdaf62, whose own clean-clone run read the same figures, every
+one.
 
 <!-- results: begin -->
 <!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->
 
-Every figure below is from one `.ci/run` on a clean clone of commit fbdaf62,
+Every figure below is from one `.ci/run` on a clean clone of commit 85a8000,
 with `signoff run` on each configuration. A row's figure is the worst over
 the corners and samples that it names, and its line is signoff's own.
 
@@ -176,7 +176,7 @@ The run's last lines:
 ```
         note: mismatch was not simulated
 N/A   goals        no [[goal]] has a bound
-PASS  faults       1 of 1 items passed, 13 s
+PASS  faults       1 of 1 items passed, 11 s
 figures: parix_fb.area_um2=1889.3 parix_dac.area_um2=9968.4 parix_amp.area_um2=57328
 SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
 == signoff/pending
@@ -185,7 +185,7 @@ SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
 differential_pair        not built yet: the specification's differential cross-coupled detector pair follows once every analog cell is drawn
 pixel_column             not built yet: the specification's multi-pixel column follows the differential pair
 offset_trimmed_stretch   the stretch row (0.25 mV, gates nothing) is missed at typical by one of 40 mismatch runs, 0.2555 mV with seed 2 from +4 mV; the offset record's worst over all five corners is 0.256 mV
-CI wall time: 1088 s
+CI wall time: 867 s
 ```
 
 <!-- results: end -->
