@@ -1,23 +1,16 @@
 * LOOP GAIN
-* The includer breaks its loop with vinj, a zero volt source from the loop's
-* input (loop_in) to its return (loop_return), and iinj, a current source into
-* loop_in. Both are zero at DC, so every sweep keeps the closed-loop operating
-* point.
-
-* VOLTAGE INJECTION
-alter vinj acmag=1
-ac dec 20 1 1g
-let loop_voltage = -v(loop_return)/v(loop_in)
-set voltage_plot = $curplot
-
-* CURRENT INJECTION
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 20 1 1g
-let loop_current = i(vinj)/(1 - i(vinj))
-
-* MIDDLEBROOK
-let tloop = ({$voltage_plot}.loop_voltage*loop_current - 1)/({$voltage_plot}.loop_voltage + loop_current + 2)
+* Loop gain at DC, crossover and phase margin from Middlebrook's two
+* injections (middlebrook.inc) over 1 Hz to 1 GHz. The loop's input and
+* return are the nodes that the variables loop_in and loop_return name, or
+* else the nodes loop_in and loop_return.
+if $?loop_in = 0
+  set loop_in = loop_in
+end
+if $?loop_return = 0
+  set loop_return = loop_return
+end
+set loop_sweep = ( dec 20 1 1g )
+.include middlebrook.inc
 let tmag = mag(tloop)
 let tphase = 180*cph(tloop)/pi
 meas ac t_1hz find tmag at=1
