@@ -108,8 +108,7 @@ foreach config {parix_blocks parix_core} {
     lappend rows "| all of $config | $count | | [format %.1f [expr {$seconds/60.0}]] min processor, [format %.1f [expr {$real/60.0}]] min wall | $minutes min |"
 }
 
-set lines [list "<!-- times: begin -->" \
-    "<!-- Written by scripts/ci_times.tcl from the run below; do not edit by hand. -->" \
+set lines [list "<!-- Written by scripts/ci_times.tcl from the run below; do not edit by hand. -->" \
     "" \
     "The clean-clone CI run of commit $commit took [expr {int($wall)/60}] min [expr {int($wall)%60}] s of wall time and" \
     "[format %.0f [expr {$cpu/60.0}]] processor minutes on 8 cores, against 25 minutes and 160; the three" \
@@ -120,13 +119,7 @@ set lines [list "<!-- times: begin -->" \
     "([set budget_total] in all):" \
     "" \
     "| Bench | Runs | Median a run | Sum | Budget |" \
-    "|---|---|---|---|---|" {*}$rows "" "<!-- times: end -->"]
+    "|---|---|---|---|---|" {*}$rows ""]
 
-set path [file join $root README.md]
-set text [slurp $path]
-set begin [string first "<!-- times: begin -->" $text]
-set end [string first "<!-- times: end -->" $text]
-if {$begin < 0 || $end < $begin} {error "README.md has no times markers"}
-set end [expr {$end + [string length "<!-- times: end -->"]}]
-spit $path [string replace $text $begin [expr {$end - 1}] [join $lines \n]]
+replace_marked [file join $root README.md] times $lines
 puts "wrote the run times of $commit into README.md"

@@ -3,6 +3,7 @@
 # starting offset at every corner, and writes doc/offset_record.rst.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches common files.tcl]
 cd $root
 
 set corners {typical slow fast slow_cold fast_hot_low}
@@ -12,8 +13,7 @@ set cores [expr {[info exists env(CORES)] ? $env(CORES) : [exec nproc]}]
 
 proc figure {log name} {
     if {![file exists $log]} {error "no run log $log"}
-    set text [read [set channel [open $log]]]
-    close $channel
+    set text [slurp $log]
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "no $name in $log"
     }

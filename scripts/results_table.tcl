@@ -91,9 +91,12 @@ proc netlist_of {words name} {
     return [dict get $words $row]
 }
 
+proc run_of {config benches name} {
+    return "$config, [expr {[dict exists $benches $name] ? [dict get $benches $name] : {see its configuration}}]"
+}
+
 set lines {}
-lappend lines "<!-- results: begin -->" \
-    "<!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->" \
+lappend lines "<!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->" \
     "" \
     "Every figure below is from one \`.ci/run\` on a clean clone of commit $commit," \
     "with \`signoff run\` on each configuration. A row's figure is the worst over" \
@@ -114,8 +117,7 @@ foreach {config files} $configs {
         set name [dict get $item name]
         set text [dict get $item text]
         set netlist [netlist_of $words $name]
-        set run "$config, [expr {[dict exists $benches $name] ? [dict get $benches $name] : {see its configuration}}]"
-        lappend lines "| $name | [string map {| \\|} $text] | $netlist | $run |"
+        lappend lines "| $name | [string map {| \\|} $text] | $netlist | [run_of $config $benches $name] |"
     }
     # Goals are figures over several rows, checked apart from the rows.
     if {[dict exists $data checks goals items]} {
@@ -128,25 +130,16 @@ foreach {config files} $configs {
     if {[dict exists $data checks spec notes]} {
         foreach note [dict get $data checks spec notes] {
             if {![regexp {^stretch row (\S+), (.*)$} $note -> name text]} {continue}
-            set run "$config, [expr {[dict exists $benches $name] ? [dict get $benches $name] : {see its configuration}}]"
-            lappend lines "| $name (stretch) | [string map {| \\|} $text] | [netlist_of $words $name] | $run |"
+            lappend lines "| $name (stretch) | [string map {| \\|} $text] | [netlist_of $words $name] | [run_of $config $benches $name] |"
         }
     }
 }
 lappend lines "" "The run's last lines:" "" "```"
 set printed [split [string trimright [slurp $log]] \n]
 foreach line [lrange $printed end-11 end] {lappend lines $line}
-lappend lines "```" "" "<!-- results: end -->"
+lappend lines "```" ""
 
 foreach path {README.md doc/datasheet.md} {
-    set text [slurp [file join $root $path]]
-    set begin [string first "<!-- results: begin -->" $text]
-    set end [string first "<!-- results: end -->" $text]
-    if {$begin < 0 || $end < $begin} {error "$path has no results markers"}
-    set end [expr {$end + [string length "<!-- results: end -->"]}]
-    set text [string replace $text $begin [expr {$end - 1}] [join $lines \n]]
-    set channel [open [file join $root $path] w]
-    puts -nonewline $channel $text
-    close $channel
+    replace_marked [file join $root $path] results $lines
 }
 puts "wrote the results of $commit ([join $verdicts {, }]) into README.md and doc/datasheet.md"
