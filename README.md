@@ -64,10 +64,11 @@ drawn core (parix_amp, parix_fb, parix_dac) is simulated on its extraction.
 The datasheet ("Parix terahertz detector channel") carries the same table
 with the operating conditions, the planted faults, the model and the plots.
 
-The commit that carries the table changes only documents after the commit
-that it names; the design, its benches and its configurations last changed
-in commit fbdaf62, whose own clean-clone run read the same figures, every
-one.
+The design, its benches and its configurations last changed in commit
+fbdaf62. After the commit that the table names, later commits changed only
+documents and merged copies of the benches' shared measures and file helpers;
+the clean-clone runs of fbdaf62 and of c8866f7 read the same 356 figures,
+every one.
 
 <!-- results: begin -->
 <!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->

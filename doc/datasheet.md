@@ -80,10 +80,11 @@ flatness").
 | slow_cold | ss | 1.14 V | −40 °C | wcs |
 | fast_hot_low | ff | 1.14 V | 125 °C | bcs |
 
-The commit that carries the table changes only documents after the commit
-that it names; the design, its benches and its configurations last changed
-in commit fbdaf62, whose own clean-clone run read the same figures, every
-one.
+The design, its benches and its configurations last changed in commit
+fbdaf62. After the commit that the table names, later commits changed only
+documents and merged copies of the benches' shared measures and file helpers;
+the clean-clone runs of fbdaf62 and of c8866f7 read the same 356 figures,
+every one.
 
 <!-- results: begin -->
 <!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->
