@@ -22,8 +22,10 @@ set known {
     startup_op_amp.sp   {op_err_pct 10 0.001}
     startup_op_vcmp.sp  {op_err_pct 12 0.001}
     startup_op_missing.sp fails
-    startup_settle.sp   {settle_us 5 0.002 settle_slow_us 12 0.01}
-    startup_unsettled.sp {settle_us 7 0.002 settle_slow_us 50 0.002}
+    startup_settle.sp   {settle_us 5 0.002}
+    startup_late.sp     {settle_us 7 0.002}
+    startup_slow_settle.sp {settle_slow_us 12 0.01}
+    startup_unsettled.sp {settle_slow_us 50 0.002}
     startup_no_ret.sp   fails
     model_fit_known.tcl {slope_factor 1.3 0.01 overdrive 0.254 0.002 conductance_us 755.46 1}
     model_fit_garbled.tcl fails

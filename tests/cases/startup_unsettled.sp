@@ -1,6 +1,5 @@
-* Settling measure: the fast copy's amplifier current settles 7 us after its ramp, and the slow copy's vcmp, 1.1% off at the end, counts to the end of the run
+* Settling measure: vcmp, 1.1% off at the end of a 1 ms ramp run, counts to the end of the run
 vearly early 0 pwl(0 0 1u 1)
-vfast_late fast_late 0 pwl(0 0 9u 0 9.001u 1)
 voff off 0 pwl(0 0 1u 1.011)
 
 .control
@@ -12,20 +11,16 @@ set op_leg = 1
 set op_vg = 1
 set op_ret = 1
 set op_vcmp = 1
-let fast_iamp = v(fast_late)
-let fast_igb = v(early)
-let fast_idac = v(early)
-let fast_leg = v(early)
-let fast_vg = v(early)
-let fast_ret = v(early)
-let fast_vcmp = v(early)
-let slow_iamp = v(early)
-let slow_igb = v(early)
-let slow_idac = v(early)
-let slow_leg = v(early)
-let slow_vg = v(early)
-let slow_ret = v(early)
-let slow_vcmp = v(off)
+let ramp_iamp = v(early)
+let ramp_igb = v(early)
+let ramp_idac = v(early)
+let ramp_leg = v(early)
+let ramp_vg = v(early)
+let ramp_ret = v(early)
+let ramp_vcmp = v(off)
+set ramp_end = 1e-3
+set run_end = 1.05e-3
+set figure = settle_slow_us
 .include ../../benches/measure/startup.inc
 .endc
 .end
