@@ -7,6 +7,10 @@ cd $root
 
 set codes {0 4}
 set samples 20
+set cores [expr {[llength $argv] ? [lindex $argv 0] : [exec nproc]}]
+if {![string is integer -strict $cores] || $cores < 1} {error "usage: tclsh scripts/replica_record.tcl ?CORES?"}
+set commit [exec git rev-parse --short HEAD]
+if {[exec git status --porcelain -- xschem spice benches signoff layout] ne ""} {append commit " with uncommitted changes"}
 
 proc responsivity {log} {
     if {![file exists $log]} {error "no run log $log"}
@@ -25,7 +29,7 @@ foreach code $codes {
     # temp=27 holds every responsivity row to the typical temperature, so each
     # sample is one run.
     set folder build/replica/code_$code
-    set command "signoff sim signoff/parix.toml channel --corner typical --samples $samples --at ov_code=$code --at temp=27 --out $folder"
+    set command "signoff sim signoff/parix.toml channel --corner typical --samples $samples --at ov_code=$code --at temp=27 -j $cores --out $folder"
     puts "== $command"
     if {[catch {exec {*}$command 2>@1} text]} {
         error "'$command' failed: [lindex [split [string trim $text] \n] end]"
@@ -67,7 +71,7 @@ typical corner over the fixed mismatch samples, at overdrive code 0 (40 mV),
 where a threshold error weighs most, and at code 4 (200 mV), the operating
 point. Sample N is the kit's mismatch draw with seed N.
 
-Written by \`\`make replica-record\`\` (scripts/replica_record.tcl) on $date,
+Written by \`\`make replica-record\`\` (scripts/replica_record.tcl) on $date at commit $commit,
 from \`\`signoff sim signoff/parix.toml channel --corner typical --samples $samples
 --at ov_code=CODE --at temp=27\`\`, schematic netlists except the cells with a layout key.
 
