@@ -8,7 +8,7 @@ typical corner over the fixed mismatch samples, at overdrive code 0 (40 mV),
 where a threshold error weighs most, and at code 4 (200 mV), the operating
 point. Sample N is the kit's mismatch draw with seed N.
 
-Written by ``make replica-record`` (scripts/replica_record.tcl) on 2026-12-23,
+Written by ``make replica-record`` (scripts/replica_record.tcl) on 2026-12-24 at commit de64fc8,
 from ``signoff sim signoff/parix.toml channel --corner typical --samples 20
 --at ov_code=CODE --at temp=27``, schematic netlists except the cells with a layout key.
 
@@ -23,19 +23,19 @@ from ``signoff sim signoff/parix.toml channel --corner typical --samples 20
      - Lowest (kV/W)
      - Highest (kV/W)
    * - 0
-     - 310.0
-     - 309.8
-     - 23.37
-     - 7.5%
-     - 259.0
-     - 352.3
+     - 318.5
+     - 323.8
+     - 26.64
+     - 8.2%
+     - 289.7
+     - 398.6
    * - 4
-     - 132.5
-     - 132.7
-     - 12.03
-     - 9.1%
-     - 110.2
-     - 154.7
+     - 133.4
+     - 134.3
+     - 11.14
+     - 8.3%
+     - 117.8
+     - 155.5
 
 .. list-table:: Responsivity of each sample, kV/W
    :header-rows: 1
@@ -44,62 +44,62 @@ from ``signoff sim signoff/parix.toml channel --corner typical --samples 20
      - Code 0
      - Code 4
    * - 1
-     - 271.1
-     - 111.6
+     - 289.7
+     - 117.8
    * - 2
-     - 312.4
-     - 129.8
+     - 339.6
+     - 137.5
    * - 3
-     - 352.3
-     - 154.7
+     - 347.4
+     - 152.7
    * - 4
-     - 280.0
-     - 123.1
+     - 304.7
+     - 129.9
    * - 5
-     - 329.5
-     - 149.1
+     - 314.9
+     - 143.6
    * - 6
-     - 320.6
-     - 136.5
+     - 346.6
+     - 135.9
    * - 7
-     - 329.7
-     - 144.2
+     - 345.2
+     - 142.9
    * - 8
-     - 285.3
-     - 119.3
+     - 307.4
+     - 126.0
    * - 9
-     - 294.4
-     - 120.9
-   * - 10
-     - 300.6
-     - 130.2
-   * - 11
      - 313.1
-     - 126.7
+     - 120.5
+   * - 10
+     - 302.6
+     - 123.2
+   * - 11
+     - 308.2
+     - 120.7
    * - 12
-     - 305.3
-     - 129.3
+     - 292.8
+     - 125.8
    * - 13
-     - 259.0
-     - 110.2
+     - 300.1
+     - 122.4
    * - 14
-     - 320.0
-     - 146.6
+     - 337.5
+     - 145.5
    * - 15
-     - 317.9
-     - 131.6
+     - 353.4
+     - 142.8
    * - 16
-     - 333.0
-     - 141.6
+     - 323.9
+     - 133.6
    * - 17
-     - 308.0
-     - 132.9
+     - 315.6
+     - 136.8
    * - 18
-     - 326.4
-     - 141.4
+     - 299.0
+     - 129.1
    * - 19
-     - 301.9
-     - 132.0
+     - 398.6
+     - 155.5
    * - 20
-     - 336.0
-     - 141.7
+     - 335.9
+     - 144.0
