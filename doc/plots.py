@@ -47,9 +47,11 @@ def corners(run, folder):
     axes.axhline(20, color="tab:red", linestyle="--", label="20 kV/W")
     for limit in (-1.5, 1.5):
         axes.axhline(typical * 10 ** (limit / 20), color="gray", linestyle=":")
+    for limit in (-1.0, 1.0):
+        axes.axhline(typical * 10 ** (limit / 20), color="gray", linestyle="-.", linewidth=0.8)
     axes.set_xticks(range(len(rows)), labels, fontsize=7)
     axes.set_ylabel("responsivity (kV/W)")
-    axes.set_title("Responsivity at -30 dBm, channel transient, with the +-1.5 dB band", fontsize=9)
+    axes.set_title("Responsivity at -30 dBm, channel transient, with the +-1.5 dB and +-1.0 dB bands", fontsize=9)
     axes.legend(fontsize=8)
     save(figure, folder, "plot_resp_corners.png", "values.csv of the named run")
 
@@ -181,6 +183,27 @@ def nep_record(records, folder):
     save(figure, folder, "plot_noise.png", "model_nep_record.rst")
 
 
+def spread_record(records, folder):
+    figure, axes = plt.subplots(figsize=(6.5, 3.2))
+    for name, label, marker in (("replica_record_before.rst", "before the levers", "s"),
+                                ("replica_record.rst", "landed design", "o")):
+        rows = record_table(os.path.join(records, name), "Responsivity of each sample, kV/W")
+        if len(rows) != 20:
+            raise SystemExit(f"{name} holds {len(rows)} samples, not 20")
+        values = [row[2] for row in rows]
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+        axes.plot([row[0] for row in rows], [value / mean for value in values], marker,
+                  label=f"{label}: sigma/mean {100 * sigma / mean:.1f}%")
+    axes.axhline(1, color="gray", linewidth=0.8)
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("responsivity / mean")
+    axes.set_xticks(range(1, 21))
+    axes.legend(fontsize=8)
+    axes.set_title("Channel responsivity at code 4 over the 20 mismatch samples, typical", fontsize=9)
+    save(figure, folder, "plot_spread.png", "replica_record_before.rst and replica_record.rst")
+
+
 def main():
     if len(sys.argv) < 2:
         raise SystemExit("usage: plots.py RUN_FOLDER [OUTPUT_FOLDER], RUN_FOLDER being build/signoff/parix of the named run")
@@ -193,6 +216,7 @@ def main():
     code_record(records, folder)
     power_record(records, folder)
     nep_record(records, folder)
+    spread_record(records, folder)
 
 
 if __name__ == "__main__":
