@@ -83,9 +83,15 @@ Findings
        at typical over the 20 fixed mismatch seeds, extracted core with the
        other cells on their schematics. Sigma over mean is 7.5% at code 0
        (309.8 kV/W mean, 259.0 to 352.3) and 9.1% at code 4 (132.7 kV/W
-       mean, 110.2 to 154.7). A threshold error would spread code 0 about
-       five times as much as code 4, so this suggests that the replica's
-       threshold is not the main term of the spread.
+       mean, 110.2 to 154.7). That code 0 spreads less does not clear the
+       replica, since code 0 is in moderate inversion, where the response
+       hardly depends on the overdrive. The pixel spread record
+       (``make spread-split``) splits the code 4 spread by mismatch group:
+       14.7 mV of overdrive sigma (10.5% of response) from the devices of
+       parix_bias that make the ladder current, most of it from the bipolar
+       core's emitter areas and the loop amplifier, 12.2 mV (5.1%) from the
+       detector and its replica, 1.4 mV from the gate bias's own mirrors,
+       ladder and switches.
    * - R7
      - The gain budget had no open-loop gain line.
      - Minor

@@ -517,3 +517,15 @@ at 8.53 µs on node xfast.xafe.xbias.a, inside the fine window, so the three
 start-up rows had no value there. Fix: the bench keeps its 0.2 µs cap over
 the whole run (about 200 s a run), which its comment already asks for after
 an earlier stop at slow_cold; CI's budget holds it.
+
+The bias loop lost its phase margin when the loop amplifier grew
+-----------------------------------------------------------------
+
+To cut the offset of the bias core's loop amplifier, its input pair (XMO1,
+XMO2) went from 4/2 to 8/4 and its PMOS load (XMO3, XMO4) from 1.5/2 to 3/4,
+each at the same W/L. bias_loop_phase_margin then read 50.9° at typical and
+43.6° at fast, against the 45° row (``signoff sim signoff/parix_blocks.toml
+bias_loop --corner fast``, schematic). The load's gate node ``od`` is the
+loop's second pole, and four times the gate area brought it close to the
+crossover. Fix: only the pair grows and the load stays at 1.5/2. The margin
+is then 59.0° at fast and 66.6° at typical (same command and netlist).

@@ -120,8 +120,8 @@ T {half unit trims the PTAT share for zero slope} 2270 -150 0 0 0.15 0.15 {}
 T {LOOP AMPLIFIER} 0 40 0 0 0.3 0.3 {}
 T {The amplifier output (drive) and the mirror gates (pg) are two ports, joined one level up, so that a bench can open the loop between them.} 0 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 150 0 0 {name=MO1
-l=2u
-w=4u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -130,10 +130,10 @@ C {lab_pin.sym} 80 120 0 0 {name=l29 sig_type=std_logic lab=od}
 C {lab_pin.sym} 40 150 0 0 {name=l30 sig_type=std_logic lab=b}
 C {lab_pin.sym} 80 180 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 150 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {4/2 pair for a low offset} 30 200 0 0 0.15 0.15 {}
+T {8/4 pair, since its offset moves delta-VBE and so every output} 30 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=MO2
-l=2u
-w=4u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -153,7 +153,7 @@ C {lab_pin.sym} 640 120 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 150 0 0 {name=l38 sig_type=std_logic lab=od}
 C {lab_pin.sym} 640 180 0 0 {name=l39 sig_type=std_logic lab=od}
 C {lab_pin.sym} 640 150 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {density of MPA, so od sits at pg} 590 200 0 0 0.15 0.15 {}
+T {density of MPA, so od sits at pg. Kept small, since od is the loop's second pole} 590 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 150 0 0 {name=MO4
 l=2u
 w=1.5u
@@ -316,15 +316,15 @@ C {lab_pin.sym} 1480 850 0 0 {name=l703 sig_type=std_logic lab=vdd}
 T {matched to MPP, so it carries the same PTAT share} 1430 900 0 0 0.15 0.15 {}
 
 T {FLAT START-UP} 0 740 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 60 850 0 0 {name=Q3
+C {sg13g2_pr/npn13G2.sym} 60 850 0 0 {name=Q3[7:0]
 model=npn13G2
 spiceprefix=X
 Nx="1 selft=0"}
 C {lab_pin.sym} 80 820 0 0 {name=l67 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 40 850 0 0 {name=l68 sig_type=std_logic lab=a}
+C {lab_pin.sym} 40 850 0 0 {name=l68 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 80 880 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 850 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {copies the Q1 current} 30 900 0 0 0.15 0.15 {}
+T {eight units on e2 copy the Q2 current. The kit draws each emitter's area apart, and a copy of Q1 carried its error twice.} 30 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 850 0 0 {name=MPSD
 l=4u
 w=2.5u
@@ -371,7 +371,7 @@ C {lab_pin.sym} 1200 820 0 0 {name=l83 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1160 850 0 0 {name=l84 sig_type=std_logic lab=sy}
 C {lab_pin.sym} 1200 880 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 850 0 0 {name=l86 sig_type=std_logic lab=vdd}
-T {pulls pg down until Q1 conducts} 1150 900 0 0 0.15 0.15 {}
+T {pulls pg down until the core conducts} 1150 900 0 0 0.15 0.15 {}
 
 T {CONSTANT-GM BRANCH} 0 1090 0 0 0.3 0.3 {}
 T {The PMOS core runs in weak inversion, so its current is Vt ln 4 / R, PTAT over rppd. That roughly holds the gm of the amplifier's input pair} 0 1130 0 0 0.2 0.2 {}

@@ -238,9 +238,15 @@ command and date:
 - Replica record (doc/replica_record.rst): the channel's responsivity at
   typical over the 20 fixed mismatch seeds. Sigma over mean is 7.5% at code 0
   (mean 309.8 kV/W) and 9.1% at code 4 (mean 132.7 kV/W, 110.2 to 154.7 kV/W
-  over the samples). A replica threshold error would spread code 0 five times
-  as much as code 4 in relative terms, which it does not, so other terms
-  dominate the spread. It ran before the vcmp string changed and before the
+  over the samples). That code 0 spreads less does not clear the replica:
+  code 0 is in moderate inversion, where the response hardly depends on the
+  overdrive. The pixel spread record splits the code 4 spread by mismatch
+  group over the same seeds: the devices of parix_bias that make the ladder
+  current `igb` give 14.7 mV of overdrive sigma (10.5% of response), the
+  detector and its replica 12.2 mV (5.1%), the gate bias's own mirrors,
+  ladder and switches 1.4 mV. Within parix_bias the bipolar core's emitter
+  areas (17.6 mV alone) and the loop amplifier (7.9 mV) dominate, and each
+  MOS mirror gives about 1 mV. It ran before the vcmp string changed and before the
   channel configuration gained rshunt, which moved noise_100k by 0.001 nV/√Hz
   and the trimmed offsets by under 0.002 mV at fast.
 - Offset record ("Offset record", ``make offset-record``,
@@ -250,6 +256,11 @@ command and date:
   0.249 mV at the other corners, so every one of the 200 runs meets the
   0.5 mV row and one misses the 0.25 mV stretch row; sigma before trim is
   0.247 to 0.292 mV.
+- Pixel spread record (doc/spread_record.rst, ``make spread-split``): the
+  front end's response over the 20 fixed seeds at typical, split by mismatch
+  group, and the levers tried. With the loop amplifier's input pair at 8/4
+  and XQ3 as eight units copying XQ2, front_spread is 9.1% (13.4% as built),
+  against the 3% goal, which stays open.
 - Model records (doc/model_code_record.rst, doc/model_power_record.rst,
   doc/model_nep_record.rst): responsivity against overdrive code and
   temperature, against available power, and the noise-equivalent power, each
