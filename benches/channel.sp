@@ -20,12 +20,14 @@ bantenna antenna ret v={vpeak}*v(key)*sin(6.283185307*fcarrier*time)
 rantenna antenna rf {rant}
 
 * STEP IN THE ON WINDOW
-* Corners every nanosecond hold the step to a fifth of the carrier period while
-* the on window settles and is averaged. Steps left to the error control read
-* the rectified level 4.5% high on the detector alone. The window's last
+* Corners every half nanosecond hold the step to a tenth of the carrier period
+* while the on window settles and is averaged. Steps left to the error control
+* read the rectified level 4.5% high on the detector alone, and a 1 ns step
+* read the 2/0.26 um detector 13% low at fast and -40 C (Design failures, "The
+* front-end bench's step misread a longer detector"). The window's last
 * 0.6 us settle at fine steps (over 5 time constants of the readout at its
 * slowest corner) before the last 0.2 us are averaged.
-vtick tick 0 pulse(0 0 {tkey+2*khalf-tfine} 1n 1n 1n 4n {tfine/4n})
+vtick tick 0 pulse(0 0 {tkey+2*khalf-tfine} 0.5n 0.5n 0.5n 2n {tfine/2n})
 
 .save v(out) v(done) v(key)
 

@@ -517,3 +517,75 @@ at 8.53 µs on node xfast.xafe.xbias.a, inside the fine window, so the three
 start-up rows had no value there. Fix: the bench keeps its 0.2 µs cap over
 the whole run (about 200 s a run), which its comment already asks for after
 an earlier stop at slow_cold; CI's budget holds it.
+
+The front-end bench's step misread a longer detector
+----------------------------------------------------
+
+With the detector and replica units at 2/0.26 µm, the front-end bench read the
+rectified level at fast and −40 °C as 991.9 µV, where the same deck at 0.1 ns
+steps read 1138.8 µV (13% low) and at 0.5 ns 1138.6 µV. At typical and
+−40 °C the error was 1%. The 1/0.13 µm detector reads within 0.15% at 1 ns,
+which is where the step had been checked. Trapezoidal steps of 1 ns are five
+to a carrier period, and with the longer device that is too coarse at the
+corners where its channel resistance is lowest.
+
+Fix: the front-end bench steps at 0.5 ns and the channel bench places its
+corners every 0.5 ns in the on window. The channel runs of the 2/0.26 µm
+design then agree with the front end at every flatness point within 0.6%.
+They take 147 to 202 s each against 105 to 124 s at 1 ns
+(``signoff sim signoff/parix.toml channel``, schematic).
+
+The split bench's resistance probe decoupled ret
+------------------------------------------------
+
+The first split of the detector response put the probe that reads the channel
+resistance on ``ret``, as the detector bench does. In the run where ``ret`` sits
+behind its 730 Ω resistor and 12.15 pF, the probe's own 8.1 pF drain cmim was
+also on ``ret``, so the ``ret`` term read −0.27% at typical instead of −0.59%.
+Fix: the probe returns to its own ideal 20 mV source
+(benches/blocks/det_split.sp).
+
+The ladder unit was taken as 1/19.5 of the ladder
+-------------------------------------------------
+
+While screening gate-bias variants, the change of the overdrive per offset
+unit was estimated as the ladder voltage over 19.5 units. Code 4 takes its
+gate from tap t5, so the ladder holds 20 step units plus the offset, 23.5
+units in all, and every candidate came out about 8 mV under its estimate
+(189.7 mV at typical instead of 197.8 mV for 2/0.26 µm units, eight of them,
+with 7.5 offset units). Fix: the screening divides by 20 plus the offset
+units.
+
+A longer replica spread the overdrive over process
+--------------------------------------------------
+
+A longer detector flattens its own response over temperature, but the
+replica's VGS − Vth moves with process as the device gets longer. The replica
+runs in weak inversion on the flat share of igb, which is 22% larger at fast
+(bcs) than at slow (wcs) at 125 °C, and with 2/0.26 µm units that lifts the
+overdrive by about 11 mV at fast against slow. The 1/0.13 µm units spread
+by only 5 mV, and we have not found which of their terms offsets the current. With 3/0.39 µm units (six of
+them, MPP 1.6 µm, 8.33 offset units) the five corners spanned 191.7 to
+206.8 mV, so slow left gbias_overdrive's 192 mV floor. The count of units and
+the PTAT share move the law over temperature but not this spread, so the
+window of the overdrive sets how long the detector can be. We kept
+2/0.26 µm.
+
+A screening run of the gate bias stopped on its operating point
+---------------------------------------------------------------
+
+One variant (2/0.26 µm replica, six units, MPP 1.8 µm) stopped with
+"timestep too small" on its operating point at typical and −40 °C in a
+screening copy of the gate-bias bench that carries no node sets. The variant
+was dropped, and the chosen design's gbias bench runs converged at every
+point.
+
+The code edge moved with the longer detector
+--------------------------------------------
+
+With the 2/0.26 µm detector both cases of offset_code_edge (3.5275 and
+3.5675 mV) found code 41, so the row still passed but no longer tested an
+edge. The search now drops from 41 to 40 between 3.490 and 3.495 mV at
+typical (``signoff sim signoff/parix.toml cal --corner typical --samples 0
+--at start_offset=...``). Fix: the cases moved to 3.4725 and 3.5125 mV,
+which give codes 40 and 41.

@@ -228,7 +228,7 @@ T {iref, two units} 870 550 0 0 0.15 0.15 {}
 T {LADDER CURRENT} 1150 370 0 0 0.3 0.3 {}
 T {igb is a flat share from MPLF plus a PTAT share from MPP, so the ladder voltage rises with temperature and makes up most of the VGS - Vth that the replica loses. idac and iref stay flat.} 1150 400 0 0 0.2 0.2 {}
 T {Each igb mirror device is a long NMOS under a wide one on the same gate. Both long devices then sit at the same small VDS, so igb follows neither the supply nor the ladder load.} 1150 425 0 0 0.2 0.2 {}
-T {About 0.05 mV/K of overdrive is left falling on purpose, since the responsivity at a fixed overdrive also falls with temperature.} 1150 445 0 0 0.2 0.2 {}
+T {The PTAT share is sized for the 2/0.26 replica, whose VGS - Vth loses less with temperature than a 1/0.13 one. The overdrive at code 4 then stays within 3 mV from -40 to 125 C at typical.} 1150 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 540 0 0 {name=MPLF
 l=2u
 w=8.03u
@@ -289,7 +289,7 @@ C {lab_pin.sym} 1760 510 0 0 {name=l519 sig_type=std_logic lab=vss}
 T {flat share of igb, copy of the diode} 1710 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 540 0 0 {name=MPP
 l=4u
-w=2.65u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -298,13 +298,13 @@ C {lab_pin.sym} 2040 510 0 0 {name=l600 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 540 0 0 {name=l601 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 2040 570 0 0 {name=l602 sig_type=std_logic lab=ngb}
 C {lab_pin.sym} 2040 540 0 0 {name=l603 sig_type=std_logic lab=vdd}
-T {PTAT share, 1.06 of the Q3 current in MPSD} 1990 640 0 0 0.15 0.15 {}
+T {PTAT share, 0.64 of the Q3 current in MPSD, sized with the 2/0.26 replica} 1990 640 0 0 0.15 0.15 {}
 
 T {PTAT OUTPUT} 1430 740 0 0 0.3 0.3 {}
 T {iptat is a copy of the PTAT share of igb. The gate bias sinks it at the replica's top node, so the ladder still carries all of igb while only its flat share returns into ret.} 1430 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 850 0 0 {name=MPPS
 l=4u
-w=2.65u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos

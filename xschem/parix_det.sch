@@ -12,8 +12,8 @@ C {iopin.sym} -400 -380 0 0 {name=p4 lab=vss}
 T {The drain and the gate are AC grounds at the carrier, so only the source is driven.} 0 -540 0 0 0.2 0.2 {}
 T {DETECTOR} 0 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -200 0 0 {name=MD
-l=0.13u
-w=1u
+l=0.26u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -22,7 +22,7 @@ C {lab_pin.sym} 80 -230 0 1 {name=l1 sig_type=std_logic lab=out}
 C {lab_pin.sym} 40 -200 0 0 {name=l2 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 80 -170 0 1 {name=l3 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 80 -200 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {narrow, channel 1.2k to 6k over PVT} 20 -150 0 0 0.15 0.15 {}
+T {2/0.26, the W/L of 1/0.13 with a flatter response over temperature, channel 1.2k to 6k over PVT} 20 -150 0 0 0.15 0.15 {}
 T {AC GROUNDS} 0 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 60 50 0 0 {name=CG
 model=cap_cmim

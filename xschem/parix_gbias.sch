@@ -14,7 +14,7 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=ov1}
 C {ipin.sym} -400 -260 0 0 {name=p7 lab=ov2}
 C {opin.sym} -400 -220 0 0 {name=p8 lab=vg}
 C {iopin.sym} -400 -180 0 0 {name=p9 lab=iptat}
-T {Every ladder resistor is the rppd unit of the bias block, so one unit at igb is about 10 mV and the ladder keeps the flat I*R of the bias.} 0 -540 0 0 0.2 0.2 {}
+T {Every ladder resistor is the rppd unit of the bias block, so one unit at igb is about 9 mV and the ladder keeps the flat I*R of the bias.} 0 -540 0 0 0.2 0.2 {}
 T {MIRROR} 0 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -300 0 0 {name=MPD
 l=4u
@@ -186,7 +186,7 @@ b=0
 m=1}
 C {lab_pin.sym} 60 -30 0 1 {name=l13 sig_type=std_logic lab=t7,l7[2:0]}
 C {lab_pin.sym} 60 30 0 1 {name=l14 sig_type=std_logic lab=l7[2:0],t6}
-T {40 mV step} 20 50 0 0 0.15 0.15 {}
+T {36 mV step} 20 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 380 0 0 0 {name=RL6[3:0]
 w=1e-6
 l=7.5e-6
@@ -197,7 +197,7 @@ b=0
 m=1}
 C {lab_pin.sym} 380 -30 0 1 {name=l15 sig_type=std_logic lab=t6,l6[2:0]}
 C {lab_pin.sym} 380 30 0 1 {name=l16 sig_type=std_logic lab=l6[2:0],t5}
-T {40 mV step} 340 50 0 0 0.15 0.15 {}
+T {36 mV step} 340 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RL5[3:0]
 w=1e-6
 l=7.5e-6
@@ -208,7 +208,7 @@ b=0
 m=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l17 sig_type=std_logic lab=t5,l5[2:0]}
 C {lab_pin.sym} 700 30 0 1 {name=l18 sig_type=std_logic lab=l5[2:0],t4}
-T {40 mV step} 660 50 0 0 0.15 0.15 {}
+T {36 mV step} 660 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=RL4[3:0]
 w=1e-6
 l=7.5e-6
@@ -219,7 +219,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1020 -30 0 1 {name=l19 sig_type=std_logic lab=t4,l4[2:0]}
 C {lab_pin.sym} 1020 30 0 1 {name=l20 sig_type=std_logic lab=l4[2:0],t3}
-T {40 mV step} 980 50 0 0 0.15 0.15 {}
+T {36 mV step} 980 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1340 0 0 0 {name=RL3[3:0]
 w=1e-6
 l=7.5e-6
@@ -230,7 +230,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1340 -30 0 1 {name=l21 sig_type=std_logic lab=t3,l3[2:0]}
 C {lab_pin.sym} 1340 30 0 1 {name=l22 sig_type=std_logic lab=l3[2:0],t2}
-T {40 mV step} 1300 50 0 0 0.15 0.15 {}
+T {36 mV step} 1300 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RL2[3:0]
 w=1e-6
 l=7.5e-6
@@ -241,7 +241,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1660 -30 0 1 {name=l23 sig_type=std_logic lab=t2,l2[2:0]}
 C {lab_pin.sym} 1660 30 0 1 {name=l24 sig_type=std_logic lab=l2[2:0],t1}
-T {40 mV step} 1620 50 0 0 0.15 0.15 {}
+T {36 mV step} 1620 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=RL1[3:0]
 w=1e-6
 l=7.5e-6
@@ -252,7 +252,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1980 -30 0 1 {name=l25 sig_type=std_logic lab=t1,l1[2:0]}
 C {lab_pin.sym} 1980 30 0 1 {name=l26 sig_type=std_logic lab=l1[2:0],t0}
-T {40 mV step} 1940 50 0 0 0.15 0.15 {}
+T {36 mV step} 1940 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2300 0 0 0 {name=RL0[3:0]
 w=1e-6
 l=7.5e-6
@@ -264,7 +264,7 @@ m=1}
 C {lab_pin.sym} 2300 -30 0 1 {name=l27 sig_type=std_logic lab=t0,l0[2:0]}
 C {lab_pin.sym} 2300 30 0 1 {name=l28 sig_type=std_logic lab=l0[2:0],lo}
 T {code 0 step} 2260 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2620 0 0 0 {name=RO[2:0]
+C {sg13g2_pr/rppd.sym} 2620 0 0 0 {name=RO[6:0]
 w=1e-6
 l=7.5e-6
 model=rppd
@@ -272,9 +272,9 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2620 -30 0 1 {name=l29 sig_type=std_logic lab=lo,o[1:0]}
-C {lab_pin.sym} 2620 30 0 1 {name=l30 sig_type=std_logic lab=o[1:0],lp}
-C {sg13g2_pr/rppd.sym} 2940 0 0 0 {name=ROH[1:0]
+C {lab_pin.sym} 2620 -30 0 1 {name=l29 sig_type=std_logic lab=lo,o[5:0]}
+C {lab_pin.sym} 2620 30 0 1 {name=l30 sig_type=std_logic lab=o[5:0],lp}
+C {sg13g2_pr/rppd.sym} 2940 0 0 0 {name=ROH[3:0]
 w=1e-6
 l=7.5e-6
 model=rppd
@@ -284,11 +284,12 @@ b=0
 m=1}
 C {lab_pin.sym} 2940 -30 0 1 {name=l31 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 2940 30 0 1 {name=l32 sig_type=std_logic lab=rep}
-T {3.5 units make up the replica error at typical} 2900 50 0 0 0.15 0.15 {}
+T {seven units in series} 2580 50 0 0 0.15 0.15 {}
+T {four in parallel for a quarter unit, so 7.25 units make up the replica error at typical} 2900 50 0 0 0.15 0.15 {}
 T {REPLICA} 0 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 250 0 0 {name=MR[3:0]
-l=0.13u
-w=1u
+l=0.26u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -297,7 +298,7 @@ C {lab_pin.sym} 80 220 0 1 {name=l33 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 40 250 0 0 {name=l34 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 80 280 0 1 {name=l35 sig_type=std_logic lab=ret}
 C {lab_pin.sym} 80 250 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {four detector units, 0.84 uA each of the flat share} 20 300 0 0 0.15 0.15 {}
+T {four 2/0.26 detector units, 0.84 uA each of the flat share} 20 300 0 0 0.15 0.15 {}
 T {PTAT SINK} 340 150 0 0 0.3 0.3 {}
 T {The sink takes iptat, a copy of the PTAT share of igb, out of rep. The ladder still carries all of igb, but the replica carries only the flat share, so ret stays flat like vcmp and the DAC unit.} 340 180 0 0 0.2 0.2 {}
 T {The sink's noise reaches ret without the mirror filter, so its gate has its own, and the fast-start gates short it as they short RF. Unfiltered, it raised the noise on ret from 3.8 to 4.6 nV/rtHz at typical.} 340 205 0 0 0.2 0.2 {}
