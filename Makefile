@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # xschem wants a writable ~/.xschem, and runs started together share nothing else
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists sar model channel check tests signoff pending crossings replica-record offset-record spread-split model-records clean
+.PHONY: all netlists sar model channel check tests signoff pending crossings replica-record offset-record spread-split flatness-split model-records clean
 
 all: netlists sar model layout channel
 
@@ -70,7 +70,7 @@ KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python that h
 layout: $(LAYOUT_GDS)
 
 # Every configuration that simulates a drawn cell reads its GDS.
-channel check signoff crossings replica-record offset-record spread-split model-records: layout
+channel check signoff crossings replica-record offset-record spread-split flatness-split model-records: layout
 
 $(LAYOUT_GDS) &: layout/parix_core.tcl $(LAYOUT_SCRIPTS) layout/extblock.py
 	@mkdir -p build/layout/magic
@@ -152,6 +152,10 @@ offset-record: netlists sar
 
 spread-split: netlists sar
 	tclsh scripts/spread_split.tcl
+
+# Prints the terms of the eight responsivity points, the channel's included.
+flatness-split: netlists sar
+	tclsh scripts/flatness_split.tcl -channel
 
 # The table of results in README.md and doc/datasheet.md, from the report
 # folders of a clean clone that ran .ci/run (CHECKOUT), its commit and the

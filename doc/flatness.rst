@@ -296,6 +296,37 @@ of 2 µm). On a patched copy of the tree, ``signoff sim signoff/parix.toml
 model --corner typical`` read model_nep 2156 pW/√Hz against 150, so the row
 still fails as it must.
 
+Where the rest of the loss is
+----------------------------
+
+The overdrive term is what is left at fast. A copy of benches/blocks/gbias.sp
+under build/ that also prints the ladder's drop (``vg`` − ``rep``) and the
+replica's VGS less the detector's PSP threshold (``rep`` − ``ret`` − vth)
+was run at the eight points on the merged schematics (with the spread levers
+of the Pixel spread record), by ``signoff sim CONFIG BENCH --corner C --at
+temp=T`` on a configuration copy that lists it:
+
+====================  ==============  ============  =================
+Point                 Overdrive (mV)  Ladder (mV)   Replica term (mV)
+====================  ==============  ============  =================
+typical               197.6           243.8         −46.2
+typical, −40 °C       200.0           229.2         −29.2
+typical, 125 °C       199.3           265.9         −66.6
+slow, 125 °C          194.5           263.8         −69.3
+slow_cold, −40 °C     197.5           227.0         −29.5
+fast, −40 °C          206.4           231.4         −25.1
+fast, 125 °C          208.4           267.8         −59.4
+fast_hot_low, 125 °C  206.4           266.1         −59.8
+====================  ==============  ============  =================
+
+At the same temperature, fast against typical, the ladder moves by 1.9 to
+2.2 mV and the replica term by 4.2 mV at −40 °C and 7.2 mV at 125 °C. The
+replica is a diode, so its VDS is its VGS (0.17 to 0.40 V), while the
+detector sits at zero VDS. A likely cause, not checked by a run, is the
+drain-induced lowering of the replica's threshold, which is smaller at fast
+where its VGS is lower. A replica held near the detector's zero VDS would
+take this term out and would also allow the longer detector of attempt 4.
+
 Open
 ----
 

@@ -8,7 +8,7 @@ typical corner over the fixed mismatch samples, at overdrive code 0 (40 mV),
 where a threshold error weighs most, and at code 4 (200 mV), the operating
 point. Sample N is the kit's mismatch draw with seed N.
 
-Written by ``make replica-record`` (scripts/replica_record.tcl) on 2026-12-24 at commit de64fc8,
+Written by ``make replica-record`` (scripts/replica_record.tcl) on 2026-12-24 at commit 304c058,
 from ``signoff sim signoff/parix.toml channel --corner typical --samples 20
 --at ov_code=CODE --at temp=27``, schematic netlists except the cells with a layout key.
 
@@ -23,19 +23,19 @@ from ``signoff sim signoff/parix.toml channel --corner typical --samples 20
      - Lowest (kV/W)
      - Highest (kV/W)
    * - 0
-     - 318.5
-     - 323.8
-     - 26.64
-     - 8.2%
-     - 289.7
-     - 398.6
+     - 273.2
+     - 272.3
+     - 10.57
+     - 3.9%
+     - 247.4
+     - 289.6
    * - 4
-     - 133.4
-     - 134.3
-     - 11.14
-     - 8.3%
-     - 117.8
-     - 155.5
+     - 115.6
+     - 114.7
+     - 4.65
+     - 4.1%
+     - 104.1
+     - 121.9
 
 .. list-table:: Responsivity of each sample, kV/W
    :header-rows: 1
@@ -44,62 +44,62 @@ from ``signoff sim signoff/parix.toml channel --corner typical --samples 20
      - Code 0
      - Code 4
    * - 1
-     - 289.7
-     - 117.8
+     - 247.4
+     - 104.1
    * - 2
-     - 339.6
-     - 137.5
+     - 262.2
+     - 110.8
    * - 3
-     - 347.4
-     - 152.7
+     - 280.3
+     - 118.6
    * - 4
-     - 304.7
-     - 129.9
+     - 277.9
+     - 117.9
    * - 5
-     - 314.9
-     - 143.6
+     - 289.6
+     - 121.9
    * - 6
-     - 346.6
-     - 135.9
+     - 281.8
+     - 117.3
    * - 7
-     - 345.2
-     - 142.9
+     - 259.2
+     - 110.7
    * - 8
-     - 307.4
-     - 126.0
+     - 270.0
+     - 110.4
    * - 9
-     - 313.1
-     - 120.5
+     - 259.3
+     - 107.4
    * - 10
-     - 302.6
-     - 123.2
+     - 285.0
+     - 117.9
    * - 11
-     - 308.2
-     - 120.7
+     - 274.4
+     - 113.0
    * - 12
-     - 292.8
-     - 125.8
+     - 273.6
+     - 116.3
    * - 13
-     - 300.1
-     - 122.4
+     - 264.2
+     - 110.5
    * - 14
-     - 337.5
-     - 145.5
+     - 282.4
+     - 121.2
    * - 15
-     - 353.4
-     - 142.8
+     - 279.8
+     - 118.2
    * - 16
-     - 323.9
-     - 133.6
+     - 262.9
+     - 112.2
    * - 17
-     - 315.6
-     - 136.8
+     - 269.7
+     - 115.5
    * - 18
-     - 299.0
-     - 129.1
+     - 274.7
+     - 117.6
    * - 19
-     - 398.6
-     - 155.5
+     - 271.0
+     - 115.0
    * - 20
-     - 335.9
-     - 144.0
+     - 281.0
+     - 117.9

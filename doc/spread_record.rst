@@ -275,3 +275,62 @@ One sample of the 99 did not reach an operating point in the design as built
 (seed 29, first operating point, "timestep too small"), and one in the copy
 of attempt 2 (seed 46, code 0). Those sigmas are over the samples that ran.
 The chosen design ran all 99.
+
+With the flatness design
+------------------------
+
+The flatness work (Flatness margin, "Chosen design") made the detector and
+the four replica units 2/0.26 µm, four times the area of 1/0.13 µm at the
+same W/L, and took a smaller PTAT share. Merged with the chosen levers above,
+the 20 seeds read front_spread 5.97% (rect_uv 1031 to 1314 µV, sigma
+70.1 µV, ``signoff sim signoff/parix.toml front --corner typical --samples
+20``, merged schematics), against 9.1% with the levers alone and 13.4% as
+built. The overdrive sigma over seeds 1 to 99 on the gate bias bench is
+10.4 mV.
+
+The same 99 seeds were split again by part on the merged design, on copies
+that give ``mm_ok=0`` to every device outside the part named, with
+``signoff sim COPY gbias --corner typical --samples 99``:
+
+.. list-table:: Parts of the merged design at code 4, gate bias bench, typical, seeds 1 to 99
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Overdrive sigma (mV)
+   * - bipolar
+     - parix_bias: XQ1, XQ2, XQ3
+     - 7.86
+   * - detector_device
+     - parix_det: XMD
+     - 5.18
+   * - loop
+     - parix_bias: XMO1 to XMO4, XMOT, XMND, XMPN
+     - 3.78
+   * - core
+     - parix_bias: XMPA, XMPB, XRA, XRB, XR1, XR1H
+     - 2.77
+   * - replica
+     - parix_gbias: XMR
+     - 2.21
+   * - mirrors
+     - parix_bias: XMPLF, XMPSD, XMPP, XMPPS, XMNLD, XMNLDC, XMNGB, XMNGBC
+     - 1.95
+   * - gate
+     - parix_gbias: XMPD, XMPL, XMPTD, XMPTS and the ladder
+     - 1.49
+
+They add in quadrature to 11.0 mV, against 10.4 mV with all on. The single
+XQ1 unit is now the largest term, through delta-VBE. A trial copy with XQ1
+as four units and XQ2 and XQ3 as 32 units each (same 1:8 ratio) read
+8.74 mV over the 99 seeds, but moved the nominal overdrive from 197.6 to
+189.9 mV at typical, under the gbias_overdrive floor, because the lower VBE
+shifts the flat share. It would need the ladder's offset units set again,
+and it leaves the detector's own 5.2 mV, which alone is about 2.3% of the
+response. We did not take it in this round.
+
+The 3% goal therefore stays open with its best figure, 5.97% over seeds 1 to
+20. The detector's area is tied to its length by the flatness law (a longer
+replica spreads the overdrive over process), so the next levers are the
+bipolar core's unit count with the ladder set again, and a replica whose
+drain sits near the detector's zero VDS.

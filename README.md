@@ -213,6 +213,8 @@ make plots           # the datasheet's plots from the sign-off run in PLOT_RUN
 make crossings       # block, loop, noise and trim benches at the crossings that CI leaves out
 make replica-record  # responsivity over the 20 mismatch seeds at overdrive codes 0 and 4
 make offset-record   # calibration over the 20 mismatch seeds from both signs at every corner
+make spread-split    # the front end's spread over the 20 mismatch seeds, split by mismatch group
+make flatness-split  # the terms of the eight responsivity points against typical
 make results-table CHECKOUT=DIR CI_LOG=FILE   # the table of results from a clean clone's CI run
 make model-records   # the model's responsivity and noise-equivalent power records
 ```
