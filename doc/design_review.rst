@@ -246,6 +246,26 @@ README's table of results names, unless the row names another run.
        (slow_cold) and 0.104 mV (fast_hot_low), against 0.42 to 0.57 mV
        before. Block row bias_ir_flat ≤ 2%: 0.31 to 0.65%. Known-answer
        cases drift_cold, drift_hot, drift_no_hot and drift_railed.
+   * - R17
+     - The pixel spread that Parix exists to remove was 9% at 1σ: the
+       replica record gave σ/mean 9.1% of the channel's responsivity at
+       code 4 over the 20 fixed seeds, and the code-4 overdrive spread with
+       σ 14.4 mV on the gate bias bench. The argument that the replica was
+       not the main term because code 0 spreads less did not hold, since
+       code 0 is in moderate inversion.
+     - Serious
+     - The argument corrected in the README and at R6. The spread split by
+       mismatch group (R31) and taken back in order of cost: the bias
+       loop's input pair at 8/4 µm, the PTAT copy XQ3 as eight units on
+       `e2` instead of one copying XQ1, and the detector and replica units
+       at 2/0.26 µm (four times the area at the same W/L, chosen with the
+       flatness, R19).
+     - Our own row front_spread, σ/mean of the rectified drain level over
+       the 20 fixed seeds at typical ≤ 3% (benches/front.sp): 5.97% in the
+       clean-clone CI run of commit c583dff, against 13.4% as built; three recorded levers,
+       in signoff/pending with its best figure (Pixel spread record). The
+       replica record at code 4 went from 8.3% to 4.1% (doc/replica_record.rst
+       and doc/replica_record_before.rst), plotted in the datasheet.
    * - R18
      - The readout sat at its saturation edge at fast_hot_low: input pair
        25 mV over Vdsat, cascode M11 and MFS in triode, and loop gain at DC
@@ -264,6 +284,23 @@ README's table of results names, unless the row names another run.
        near 0.70 and 0.25 V: 45.4 and 41.8 dB at fast_hot_low, the least
        of the five corners. Known-answer cases headroom_*,
        levels_* and loop_levels_*.
+   * - R19
+     - The binding flatness row passed by 0.03 dB: 0.8443 of typical at
+       fast, 125 °C against 0.8414.
+     - Serious
+     - The loss split into the detector's intrinsic law, the source and
+       drain dividers, `ret`, the overdrive and the readout (Flatness
+       margin). The intrinsic law dominates (−1.13 dB at fast, 125 °C), and
+       a longer detector at the same W/L flattens it: detector and replica
+       at 2/0.26 µm, four replica units, 7.25 offset units under the
+       ladder, PTAT share MPP and MPPS at 1.6 µm.
+     - Our own goals resp_flat_low_margin and resp_flat_high_margin, every
+       point within ±1.0 dB of typical: 0.8828 at fast, 125 °C (102.05
+       against 115.60 kV/W, was 0.8537) and 1.0628 at slow_cold, in the
+       clean-clone CI run of commit c583dff, where the specification's
+       ±1.5 dB row passes with 0.39 dB to spare. Four recorded
+       attempts; the low side stands in signoff/pending with its best
+       figure.
    * - R20
      - The bias core's loop had no stability row (70.6 to 80.3° at review).
      - Serious
@@ -321,6 +358,35 @@ README's table of results names, unless the row names another run.
        resp_flat_high 0.8537 and 1.0645 of typical (against 0.8414 and
        1.1885), trim_range 12.44 mV at slow_cold against 10, refs_noise
        4.63 nV/√Hz at slow against 5.
+   * - R30
+     - The flatness margin could not come from the ladder's temperature
+       law: recovering 0.47 dB at 125 °C would put the overdrive at slow
+       and fast_hot_low under gbias_overdrive's 192 mV floor.
+     - Serious
+     - The overdrive is held within ±4% and the margin was sought in the
+       detector's own terms (R19). A longer replica spreads the overdrive
+       over process, since its weak-inversion VGS follows its flat I·R
+       current, which is larger with bcs resistors, so 3/0.39 µm would sit
+       within 0.5 mV of both ends of the window and was not taken.
+     - gbias_overdrive at five corners: 197.6 (typical), 194.5
+       (slow), 206.4 (fast), 197.5 (slow_cold) and 206.4 mV
+       (fast_hot_low), in the clean-clone CI run of commit c583dff. The replica's
+       process term, 4 to 7 mV at fast, is split in Flatness margin.
+   * - R31
+     - The pixel-spread budget assumed the wrong dominant term: 10.8 and
+       5.4 mV of detector and replica threshold give 6.0%, not the 7.4%
+       seen, and code 0 spread less than code 4.
+     - Serious
+     - The spread split by mismatch group with ``mm_ok=0`` on copies under
+       build/ (``make spread-split``): as built, the devices of parix_bias
+       that make `igb` gave 14.7 mV of overdrive σ, the detector and
+       replica 12.2 mV, the gate bias's own mirrors 1.4 mV. Within
+       parix_bias the HBTs (the kit draws each instance's area apart, and
+       XQ3 copied the single XQ1) and the loop amplifier dominated, not the
+       MOS mirrors.
+     - The Pixel spread record, with a second split on the merged design
+       over 99 seeds (bipolar 7.9 mV, detector 5.2 mV, loop 3.8 mV, the
+       rest under 3 mV each), and the row front_spread.
    * - R34
      - The CI savings did not pay for the additions: the built channel's CI
        took 180 to 190 CPU minutes, and the first run with this issue's rows
@@ -335,7 +401,11 @@ README's table of results names, unless the row names another run.
        the README: 14 min 27 s of wall time and 113 processor minutes
        on 8 cores in the clean-clone CI run of commit 85a8000, and 18 min
        8 s and 142 minutes for the same design at fbdaf62, every
-       configuration SIGNOFF PASS (41 min 27 s and 307 minutes before).
+       configuration SIGNOFF PASS (41 min 27 s and 307 minutes before). The
+       front-end bench (about 8.5 processor minutes) was paid for by splitting
+       the start-up bench into one channel copy a ramp (startup and
+       startup_slow, 6.9 minutes against 16.4); the clean-clone run of
+       c583dff took 14 min 42 s and 114 processor minutes.
    * - R35
      - Over mismatch at fast_hot_low the trimmed offset left the stretch
        row (0.265 mV at review; 0.228 mV at slow), while CI samples

@@ -600,4 +600,5 @@ With the 2/0.26 µm detector both cases of offset_code_edge (3.5275 and
 edge. The search now drops from 41 to 40 between 3.490 and 3.495 mV at
 typical (``signoff sim signoff/parix.toml cal --corner typical --samples 0
 --at start_offset=...``). Fix: the cases moved to 3.4725 and 3.5125 mV,
-which give codes 40 and 41.
+which give codes 40 and 41. With the spread levers merged the edge sits
+between 3.495 and 3.500 mV, and the two cases still give codes 40 and 41.

@@ -286,7 +286,9 @@ gbias, bias, refs) and the channel rows from ``signoff sim
 signoff/parix.toml BENCH`` (drift, trim, startup, noise at slow, model at
 typical, loop, headroom, power, and cal with ``--samples 0``). The code edge
 of offset_code_edge moved from 3.545–3.550 mV to 3.490–3.495 mV, and its two
-cases were placed again either side of it (codes 40 and 41). The rows over
+cases were placed again either side of it (codes 40 and 41). With the
+spread levers merged it sits between 3.495 and 3.500 mV, and the cases still
+give codes 40 and 41. The rows over
 the fixed mismatch seeds (offset_trimmed, the stretch row and front_spread),
 the bias loop's phase margin, the search and flow rows and the drawn cells'
 own rows were not rerun.
@@ -295,6 +297,30 @@ The planted detector fault was regenerated for the new width (200 µm instead
 of 2 µm). On a patched copy of the tree, ``signoff sim signoff/parix.toml
 model --corner typical`` read model_nep 2156 pW/√Hz against 150, so the row
 still fails as it must.
+
+With the spread levers
+---------------------
+
+The Pixel spread record's levers (the bias loop's input pair at 8/4 µm and
+XQ3 as eight units on ``e2``) were merged with this design. In the
+clean-clone CI run of commit c583dff the channel read:
+
+====================  =========  ========
+Point                 kV/W       Ratio
+====================  =========  ========
+typical               115.60     1.0000
+typical, −40 °C       119.52     1.0339
+typical, 125 °C       107.86     0.9331
+slow, 125 °C          111.77     0.9669
+slow_cold, −40 °C     122.86     1.0628
+fast, −40 °C          113.14     0.9787
+fast, 125 °C          102.05     0.8828
+fast_hot_low, 125 °C  102.89     0.8901
+====================  =========  ========
+
+The low ratio is 0.8828 (−1.08 dB) against the goal's 0.8913, and the high
+ratio 1.0628. gbias_overdrive reads 197.6, 194.5, 206.4, 197.5 and 206.4 mV
+at typical, slow, fast, slow_cold and fast_hot_low in the same run.
 
 Where the rest of the loss is
 ----------------------------
@@ -321,27 +347,30 @@ fast_hot_low, 125 °C  206.4           266.1         −59.8
 
 At the same temperature, fast against typical, the ladder moves by 1.9 to
 2.2 mV and the replica term by 4.2 mV at −40 °C and 7.2 mV at 125 °C. The
-replica is a diode, so its VDS is its VGS (0.17 to 0.40 V), while the
-detector sits at zero VDS. A likely cause, not checked by a run, is the
-drain-induced lowering of the replica's threshold, which is smaller at fast
-where its VGS is lower. A replica held near the detector's zero VDS would
-take this term out and would also allow the longer detector of attempt 4.
+replica's current (the ladder current less the sink's, from the same runs)
+is 12% larger at fast, since it is a flat I·R current and the bcs rppd is
+lower. In weak inversion that alone lifts its VGS by n·UT·ln(1.12), about
+2.9 mV at −40 °C and 5.2 mV at 125 °C with n = 1.3, so it explains about
+70% of the replica term (Design failures, "A longer replica spread the
+overdrive over process"). The rest is not yet split. The replica is a
+diode, so its VDS is its VGS (0.17 to 0.40 V) while the detector sits at
+zero VDS, and drain-induced lowering of its threshold is one candidate that
+no run has checked. A replica current that does not follow the resistor
+corner would take most of this term out, and would also allow the longer
+detector of attempt 4.
 
 Open
 ----
 
-- The 1 dB goal is missed: 0.8817 at fast and 125 °C, and 0.8893 at
-  fast_hot_low. The high side (1.0635 at slow_cold) meets it.
+- The 1 dB goal is missed by 0.08 dB: 0.8828 at fast and 125 °C and 0.8901
+  at fast_hot_low in CI. The high side (1.0628 at slow_cold) meets it. It
+  stands in signoff/pending after the four attempts above.
 - A 3/0.39 µm detector meets the goal at the front end, but only with the
   overdrive at slow and fast_hot_low within about 0.5 mV of the row's two
   limits. Taking it needs a replica whose VGS − Vth spreads less between fast
-  and slow at 125 °C.
-- The responsivity at typical falls from 133.6 to 115.9 kV/W, and the 300 GHz
+  and slow at 125 °C (see above).
+- The responsivity at typical falls from 133.4 to 115.6 kV/W, and the 300 GHz
   estimate from 124.0 to 78.4 kV/W, since the gate capacitance is four times
   larger.
-- The records that sweep the code (model code record, replica record) were
-  not rerun with the new ladder current.
-- The channel runs at 0.5 ns took 134 to 202 s each on this machine with
-  other runs beside them, against a median of 126 s in the README's budget
-  table, so the channel bench's 23 processor minutes may not hold. CI time
-  was not measured.
+- The model's code record was not rerun with the new ladder current. The
+  replica record was (Pixel spread record).

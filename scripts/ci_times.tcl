@@ -25,14 +25,14 @@ lassign $argv checkout commit wall cpu
 # BUDGETS
 # Processor minutes that each bench of the channel configuration may take in
 # CI, its planted faults' reruns included, and each of the two other
-# configurations as a whole. They add up to 155 of CI's 160; the rest is the
+# configurations as a whole. They add up to 157 of CI's 160; the rest is the
 # build and the project's own tests, which took under a minute.
 set budgets {
-    parix/cal 42 parix/channel 23 parix/model 20 parix/startup 3
-    parix/startup_slow 9 parix/front 8 parix/loop 5
+    parix/cal 40 parix/channel 30 parix/model 20 parix/startup 2
+    parix/startup_slow 7 parix/front 10 parix/loop 5
     parix/sar 4 parix/flow 2 parix/power 1 parix/trim 4 parix/noise 2
     parix/headroom 2 parix/drift 2 parix/thz 1
-    parix_blocks 23 parix_core 4
+    parix_blocks 21 parix_core 4
 }
 
 proc budget_of {key} {

@@ -67,8 +67,8 @@ puts $out "Replica record
 The gate bias copies the threshold of a replica built from detector-sized
 units, so a pixel's responsivity spreads with the mismatch between the
 replica and its own detector. This record runs the whole channel at the
-typical corner over the fixed mismatch samples, at overdrive code 0 (40 mV),
-where a threshold error weighs most, and at code 4 (200 mV), the operating
+typical corner over the fixed mismatch samples, at overdrive code 0, the
+lowest, where a threshold error weighs most, and at code 4 (about 200 mV), the operating
 point. Sample N is the kit's mismatch draw with seed N.
 
 Written by \`\`make replica-record\`\` (scripts/replica_record.tcl) on $date at commit $commit,

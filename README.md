@@ -65,37 +65,36 @@ The datasheet ("Parix terahertz detector channel") carries the same table
 with the operating conditions, the planted faults, the model and the plots.
 
 The design, its benches and its configurations last changed in commit
-fbdaf62. After the commit that the table names, later commits changed only
-documents and merged copies of the benches' shared measures and file helpers;
-the clean-clone runs of fbdaf62 and of c8866f7 read the same 356 figures,
-every one.
+c583dff, the commit that the table names. Later commits changed only
+documents, the pending list's wording and the run-time budgets of
+scripts/ci_times.tcl.
 
 <!-- results: begin -->
 <!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->
 
-Every figure below is from one `.ci/run` on a clean clone of commit 85a8000,
+Every figure below is from one `.ci/run` on a clean clone of commit c583dff,
 with `signoff run` on each configuration. A row's figure is the worst over
 the corners and samples that it names, and its line is signoff's own.
 
 | Row | Limit and figure, as signoff printed them | Netlist | Run |
 |---|---|---|---|
-| resp_typical | 133.427 kV/W (at least 20) at typical | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_typical_cold | 141.419 kV/W (at least 20) at typical temp=-40 | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_typical_hot | 120.55 kV/W (at least 20) at typical temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_slow | 123.834 kV/W (at least 20) at slow | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_slow_cold | 142.031 kV/W (at least 20) at slow_cold | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_fast | 135.572 kV/W (at least 20) at fast | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_fast_hot | 113.907 kV/W (at least 20) at fast temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_fast_hot_low | 115.559 kV/W (at least 20) at fast_hot_low | drawn core extracted, other cells schematic | parix, bench channel |
-| offset_trimmed | 0.2555266 mV (at most 0.5) at typical start_offset=0.004 sample 2; 40 values from 0.0024866 to 0.25553 | drawn core extracted, other cells schematic | parix, bench cal |
-| offset_trimmed_corners | 0.1694138 mV (at most 0.5) at typical start_offset=0.004; 10 values from 0.002976 to 0.16941 | drawn core extracted, other cells schematic | parix, bench cal |
-| trim_range | 12.44316 mV (at least 10) at slow_cold; 5 values from 12.443 to 13.295 | drawn core extracted, other cells schematic | parix, bench trim |
-| noise_100k | 23.37729 nV/rtHz (at most 30) at slow; 5 values from 16.477 to 23.377 | drawn core extracted, other cells schematic | parix, bench noise |
-| bandwidth | 1375.211 kHz (at least 500) at slow; 5 values from 1375.2 to 2485.7 | drawn core extracted, other cells schematic | parix, bench loop |
-| phase_margin | 63.8884 deg (at least 55) at fast; 5 values from 63.888 to 70.412 | drawn core extracted, other cells schematic | parix, bench loop |
-| supply_power | 0.5565512 mW (at most 1.5) at typical | drawn core extracted, other cells schematic | parix, bench power |
-| startup | 4.947599 us (at most 20) at slow_cold; 5 values from 2.4786 to 4.9476 | drawn core extracted, other cells schematic | parix, bench startup |
-| model_agreement | 0.0289 dB (at most 1) at fast; 5 values from 0.005 to 0.0289 | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
+| resp_typical | 115.595 kV/W (at least 20) at typical | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_typical_cold | 119.519 kV/W (at least 20) at typical temp=-40 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_typical_hot | 107.863 kV/W (at least 20) at typical temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_slow | 111.766 kV/W (at least 20) at slow | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_slow_cold | 122.856 kV/W (at least 20) at slow_cold | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast | 113.14 kV/W (at least 20) at fast | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast_hot | 102.051 kV/W (at least 20) at fast temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast_hot_low | 102.893 kV/W (at least 20) at fast_hot_low | drawn core extracted, other cells schematic | parix, bench channel |
+| offset_trimmed | 0.2139486 mV (at most 0.5) at typical start_offset=0.004 sample 18; 40 values from 0.0010081 to 0.21395 | drawn core extracted, other cells schematic | parix, bench cal |
+| offset_trimmed_corners | 0.1718257 mV (at most 0.5) at slow_cold start_offset=-0.004; 10 values from 0.013088 to 0.17183 | drawn core extracted, other cells schematic | parix, bench cal |
+| trim_range | 12.22001 mV (at least 10) at slow_cold; 5 values from 12.22 to 13.294 | drawn core extracted, other cells schematic | parix, bench trim |
+| noise_100k | 22.78628 nV/rtHz (at most 30) at slow; 5 values from 15.612 to 22.786 | drawn core extracted, other cells schematic | parix, bench noise |
+| bandwidth | 1439.419 kHz (at least 500) at slow; 5 values from 1439.4 to 2785.9 | drawn core extracted, other cells schematic | parix, bench loop |
+| phase_margin | 63.1233 deg (at least 55) at fast; 5 values from 63.123 to 70.268 | drawn core extracted, other cells schematic | parix, bench loop |
+| supply_power | 0.5533949 mW (at most 1.5) at typical | drawn core extracted, other cells schematic | parix, bench power |
+| startup | 4.94243 us (at most 20) at slow_cold; 5 values from 2.2689 to 4.9424 | drawn core extracted, other cells schematic | parix, bench startup |
+| model_agreement | 0.0598 dB (at most 1) at fast_hot_low; 5 values from 0.0232 to 0.0598 | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
 | sar_bench | 0 (at most 0) at typical | parix_sar RTL, channel model and parix_cmp schematic | parix, bench sar |
 | sar_reset | 0 (at most 0) at typical | parix_sar RTL, channel model and parix_cmp schematic | parix, bench sar |
 | flow_setup_slow | 18.5633 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
@@ -103,35 +102,38 @@ the corners and samples that it names, and its line is signoff's own.
 | flow_setup_fast | 19.4388 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
 | flow_hold_fast | 0.1068 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
 | flow_violations | 0 (at most 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
-| startup_slow_ramp | 5.3 us (at most 20) at slow_cold; 5 values from 0 to 5.3 | drawn core extracted, other cells schematic | parix, bench startup |
-| startup_operating_point | 36.19567 % (at most 40) at fast_hot_low; 5 values from 5.5619 to 36.196 | drawn core extracted, other cells schematic | parix, bench startup |
-| offset_drift | 0.1584995 mV (at most 0.25) at fast; 5 values from 0.026285 to 0.1585 | drawn core extracted, other cells schematic | parix, bench drift |
-| loop_gain_dc | 45.3454 dB (at least 40) at fast_hot_low; 5 values from 45.345 to 56.507 | drawn core extracted, other cells schematic | parix, bench loop |
-| loop_gain_high | 45.41509 dB (at least 40) at fast_hot_low; 5 values from 45.415 to 56.576 | drawn core extracted, other cells schematic | parix, bench loop |
-| loop_gain_low | 41.80099 dB (at least 40) at fast_hot_low; 5 values from 41.801 to 53.374 | drawn core extracted, other cells schematic | parix, bench loop |
+| startup_slow_ramp | 9.1 us (at most 20) at slow_cold; 5 values from 0 to 9.1 | drawn core extracted, other cells schematic | parix, bench startup_slow |
+| startup_operating_point | 36.19567 % (at most 40) at fast_hot_low; 5 values from 10.215 to 36.196 | drawn core extracted, other cells schematic | parix, bench startup |
+| offset_drift | 0.1371326 mV (at most 0.25) at fast; 5 values from 0.053207 to 0.13713 | drawn core extracted, other cells schematic | parix, bench drift |
+| loop_gain_dc | 45.37102 dB (at least 40) at fast_hot_low; 5 values from 45.371 to 56.544 | drawn core extracted, other cells schematic | parix, bench loop |
+| loop_gain_high | 45.4157 dB (at least 40) at fast_hot_low; 5 values from 45.416 to 56.576 | drawn core extracted, other cells schematic | parix, bench loop |
+| loop_gain_low | 41.80161 dB (at least 40) at fast_hot_low; 5 values from 41.802 to 53.374 | drawn core extracted, other cells schematic | parix, bench loop |
 | readout_headroom_high | 55.3 mV (at least 50) at fast_hot_low; 5 values from 55.3 to 87.43 | drawn core extracted, other cells schematic | parix, bench headroom |
 | readout_headroom_low | 52.08 mV (at least 50) at fast_hot_low; 5 values from 52.08 to 87.46 | drawn core extracted, other cells schematic | parix, bench headroom |
-| offset_code_edge | 0.1895989 mV (at most 0.5) at typical start_offset=0.0035675; 2 values from 0.18333 to 0.1896 | drawn core extracted, other cells schematic | parix, bench cal |
-| model_nep | 14.4481 pW/rtHz (at most 150) at typical | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
-| resp_flat_low | 0.8537 (at least 0.8414) | as its rows | parix, goal over the rows that it names |
-| resp_flat_high | 1.0645 (at most 1.1885) | as its rows | parix, goal over the rows that it names |
-| offset_trimmed_stretch (stretch) | missed on the schematic: 0.2555266 mV (at most 0.25) at typical start_offset=0.004 sample 2; 40 values from 0.0024866 to 0.25553, 1 outside | drawn core extracted, other cells schematic | parix, bench cal |
-| offset_untrimmed (stretch) | measured on the schematic: 0.2631002 mV (no limit) at typical start_offset=-0.004, sigma of 20 samples; 2 values from 0.2631 to 0.29585 | drawn core extracted, other cells schematic | parix, bench cal |
-| thz_responsivity (stretch) | measured on the schematic: 124.0432 kV/W (no limit) at typical | drawn core extracted, other cells schematic | parix, bench thz |
-| det_channel | 4.036708 kOhm (at least 1.2, at most 6) at slow; 5 values from 3.4057 to 4.0367 | schematic | parix_blocks, bench det |
-| det_drain_carrier | 0.01772926 (at most 0.1) at fast; 5 values from 0.01224 to 0.017729 | schematic | parix_blocks, bench det |
-| gbias_overdrive | 193.8519 mV (at least 192, at most 208) at slow; 5 values from 193.85 to 204.17 | schematic | parix_blocks, bench gbias |
-| gbias_headroom | 276.969 mV (at least 150) at slow_cold; 5 values from 276.97 to 494.07 | schematic | parix_blocks, bench gbias |
-| bias_ir_flat | 0.6481633 % (at most 2) at slow; 5 values from 0.31325 to 0.64816 | schematic | parix_blocks, bench bias |
-| bias_currents | 36.2925 % (at most 40) at fast_hot_low; 5 values from 5.476 to 36.292 | schematic | parix_blocks, bench bias |
-| bias_settle | 1.184236 us (at most 20) at fast_hot_low; 5 values from 0.2428 to 1.1842 | schematic | parix_blocks, bench bias |
+| offset_code_edge | 0.1928016 mV (at most 0.5) at typical start_offset=0.0035125; 2 values from 0.18044 to 0.1928 | drawn core extracted, other cells schematic | parix, bench cal |
+| front_spread | 0.05969743 (at most 0.03) at typical, sigma/mean of 20 samples | drawn core extracted, other cells schematic | parix, bench front |
+| model_nep | 15.8866 pW/rtHz (at most 150) at typical | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
+| resp_flat_low | 0.88283 (at least 0.8414) | as its rows | parix, goal over the rows that it names |
+| resp_flat_high | 1.0628 (at most 1.1885) | as its rows | parix, goal over the rows that it names |
+| resp_flat_low_margin | 0.88283 (at least 0.8913) | as its rows | parix, goal over the rows that it names |
+| resp_flat_high_margin | 1.0628 (at most 1.122) | as its rows | parix, goal over the rows that it names |
+| offset_trimmed_stretch (stretch) | met on the schematic: 0.2139486 mV (at most 0.25) at typical start_offset=0.004 sample 18; 40 values from 0.0010081 to 0.21395 | drawn core extracted, other cells schematic | parix, bench cal |
+| offset_untrimmed (stretch) | measured on the schematic: 0.2197086 mV (no limit) at typical start_offset=-0.004, sigma of 20 samples; 2 values from 0.21971 to 0.25619 | drawn core extracted, other cells schematic | parix, bench cal |
+| thz_responsivity (stretch) | measured on the schematic: 78.42481 kV/W (no limit) at typical | drawn core extracted, other cells schematic | parix, bench thz |
+| det_channel | 1.787258 kOhm (at least 1.2, at most 6) at fast; 5 values from 1.7873 to 3.3858 | schematic | parix_blocks, bench det |
+| det_drain_carrier | 0.03376374 (at most 0.1) at fast; 5 values from 0.014591 to 0.033764 | schematic | parix_blocks, bench det |
+| gbias_overdrive | 206.3911 mV (at least 192, at most 208) at fast; 5 values from 194.54 to 206.39 | schematic | parix_blocks, bench gbias |
+| gbias_headroom | 391.6692 mV (at least 150) at slow_cold; 5 values from 391.67 to 602.2 | schematic | parix_blocks, bench gbias |
+| bias_ir_flat | 0.755045 % (at most 2) at slow; 5 values from 0.27948 to 0.75504 | schematic | parix_blocks, bench bias |
+| bias_currents | 36.2925 % (at most 40) at fast_hot_low; 5 values from 10.217 to 36.292 | schematic | parix_blocks, bench bias |
+| bias_settle | 1.166787 us (at most 20) at fast_hot_low; 5 values from 0.20884 to 1.1668 | schematic | parix_blocks, bench bias |
 | bias_settle_slow | 0 us (at most 20) at typical; 5 values from 0 to 0 | schematic | parix_blocks, bench bias |
-| bias_supply | 33.69931 uA (at most 50) at fast_hot_low; 5 values from 23.888 to 33.699 | schematic | parix_blocks, bench bias |
-| bias_loop_phase_margin | 70.2915 deg (at least 45) at fast; 5 values from 70.291 to 80.156 | schematic | parix_blocks, bench bias_loop |
-| refs_ret | 20.79072 mV (at least 19, at most 21) at fast; 5 values from 19.838 to 20.791 | schematic | parix_blocks, bench refs |
-| refs_vcmp | 0.6774535 V (at least 0.665, at most 0.735) at slow_cold; 5 values from 0.67745 to 0.71116 | schematic | parix_blocks, bench refs |
-| refs_current | 39.51603 uA (at most 40) at fast; 5 values from 30.714 to 39.516 | schematic | parix_blocks, bench refs |
-| refs_noise | 4.633196 nV/rtHz (at most 5) at slow; 5 values from 3.3828 to 4.6332 | schematic | parix_blocks, bench refs |
+| bias_supply | 32.73939 uA (at most 50) at fast_hot_low; 5 values from 23.46 to 32.739 | schematic | parix_blocks, bench bias |
+| bias_loop_phase_margin | 58.9352 deg (at least 45) at fast; 5 values from 58.935 to 72.988 | schematic | parix_blocks, bench bias_loop |
+| refs_ret | 20.84775 mV (at least 19, at most 21) at fast; 5 values from 19.944 to 20.848 | schematic | parix_blocks, bench refs |
+| refs_vcmp | 0.6785865 V (at least 0.665, at most 0.735) at slow_cold; 5 values from 0.67859 to 0.71157 | schematic | parix_blocks, bench refs |
+| refs_current | 39.53681 uA (at most 40) at fast; 5 values from 30.811 to 39.537 | schematic | parix_blocks, bench refs |
+| refs_noise | 4.650137 nV/rtHz (at most 5) at slow; 5 values from 3.3893 to 4.6501 | schematic | parix_blocks, bench refs |
 | dac_lsb | 208.71 nA (at least 190, at most 225) at fast_hot_low; 5 values from 208.1 to 208.71 | extracted | parix_blocks, bench dac |
 | dac_full_scale | 13.1356 uA (at least 12, at most 14.2) at fast; 5 values from 13.092 to 13.136 | extracted | parix_blocks, bench dac |
 | dac_half | 0.5055705 LSB (at least 0.4, at most 0.6) at slow_cold; 5 values from 0.5038 to 0.50557 | extracted | parix_blocks, bench dac |
@@ -159,10 +161,6 @@ the corners and samples that it names, and its line is signoff's own.
 The run's last lines:
 
 ```
-        note: mismatch was not simulated
-N/A   goals        no [[goal]] has a bound
-PASS  faults       1 of 1 items passed, 11 s
-figures: parix_fb.area_um2=1889.3 parix_dac.area_um2=9968.4 parix_amp.area_um2=57328
 SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
 == signoff/pending
 # Open items of the specification. Keys without a colon are the project's own:
@@ -170,7 +168,11 @@ SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
 differential_pair        not built yet: the specification's differential cross-coupled detector pair follows once every analog cell is drawn
 pixel_column             not built yet: the specification's multi-pixel column follows the differential pair
 offset_trimmed_stretch   the stretch row (0.25 mV, gates nothing) is missed at typical by one of 40 mismatch runs, 0.2555 mV with seed 2 from +4 mV; the offset record's worst over all five corners is 0.256 mV
-CI wall time: 867 s
+parix:spec:front_spread               the pixel spread row (3%) is missed: 5.97% over the 20 fixed seeds at typical (benches/front.sp, was 13.4%) after three recorded levers and the 2/0.26 um detector; the bipolar core and the detector's own threshold are left (Pixel spread record)
+parix:goals:resp_flat_low_margin      the 1 dB flatness goal (0.8913) is missed: 0.8817 at fast, 125 C on the channel bench with the 2/0.26 um detector (was 0.8537) after four recorded attempts; the replica's process term is left (Flatness margin)
+CI wall time: 882 s
+WALL 882.48 USER 6757.58 SYS 53.52
+rc 0
 ```
 
 <!-- results: end -->
@@ -237,20 +239,17 @@ command and date:
   ff_wcs and the amplifier bench's resting output) were mended (Design
   failures, "vcmp left its window at the crossing ff_wcs" and "The
   amplifier's block bench rested off its window at two crossings").
-- Replica record (doc/replica_record.rst): the channel's responsivity at
-  typical over the 20 fixed mismatch seeds. Sigma over mean is 7.5% at code 0
-  (mean 309.8 kV/W) and 9.1% at code 4 (mean 132.7 kV/W, 110.2 to 154.7 kV/W
-  over the samples). That code 0 spreads less does not clear the replica:
-  code 0 is in moderate inversion, where the response hardly depends on the
-  overdrive. The pixel spread record splits the code 4 spread by mismatch
-  group over the same seeds: the devices of parix_bias that make the ladder
-  current `igb` give 14.7 mV of overdrive sigma (10.5% of response), the
-  detector and its replica 12.2 mV (5.1%), the gate bias's own mirrors,
-  ladder and switches 1.4 mV. Within parix_bias the bipolar core's emitter
-  areas (17.6 mV alone) and the loop amplifier (7.9 mV) dominate, and each
-  MOS mirror gives about 1 mV. It ran before the vcmp string changed and before the
-  channel configuration gained rshunt, which moved noise_100k by 0.001 nV/√Hz
-  and the trimmed offsets by under 0.002 mV at fast.
+- Replica record (doc/replica_record.rst, ``make replica-record``,
+  2026-12-24, commit 304c058): the channel's responsivity at typical over the
+  20 fixed mismatch seeds at codes 0 and 4. Sigma over mean is 3.9% at code 0
+  (mean 272.3 kV/W) and 4.1% at code 4 (mean 114.7 kV/W, 104.1 to
+  121.9 kV/W). The same record at commit de64fc8, before the spread levers and
+  the 2/0.26 µm detector (doc/replica_record_before.rst), read 8.2% and 8.3%.
+  That code 0 spreads less than code 4 does not clear the replica, since code
+  0 is in moderate inversion, where the response hardly depends on the
+  overdrive. The pixel spread record splits the spread by mismatch group and
+  finds the bipolar core of parix_bias and the detector's own threshold on
+  top.
 - Offset record ("Offset record", ``make offset-record``,
   2026-12-24, commit ba2430a): the calibration over the 20 fixed mismatch
   seeds from −4 and +4 mV at each of the five corners, extracted core. The
@@ -259,15 +258,25 @@ command and date:
   0.5 mV row and one misses the 0.25 mV stretch row; sigma before trim is
   0.247 to 0.292 mV.
 - Pixel spread record (doc/spread_record.rst, ``make spread-split``): the
-  front end's response over the 20 fixed seeds at typical, split by mismatch
-  group, and the levers tried. With the loop amplifier's input pair at 8/4
-  and XQ3 as eight units copying XQ2, front_spread is 9.1% (13.4% as built),
-  against the 3% goal, which stays open.
+  front end's rectified level over the 20 fixed seeds at typical, split by
+  mismatch group, and the levers tried. As built the devices of parix_bias
+  that make the ladder current gave 14.7 mV of overdrive sigma (10.5% of
+  response) and the detector with its replica 12.2 mV (5.1%); within
+  parix_bias the HBTs' emitter areas and the loop amplifier dominated, and
+  each MOS mirror gave about 1 mV. With the loop pair at 8/4, XQ3 as eight
+  units copying XQ2 and the detector and replica at 2/0.26 µm, front_spread
+  is 5.97% (13.4% as built), against the 3% goal, which stays open.
+- Flatness margin (doc/flatness.rst, ``make flatness-split``): the eight
+  responsivity points split into the detector's intrinsic law, the source and
+  drain dividers, `ret`, the overdrive and the readout, with the attempts to
+  bring every point within 1 dB of typical.
 - Model records (doc/model_code_record.rst, doc/model_power_record.rst,
   doc/model_nep_record.rst): responsivity against overdrive code and
   temperature, against available power, and the noise-equivalent power, each
   with three transistor checks. The model reads 4.9 dB high at code 0, and
-  within about 1 dB of the transistors elsewhere (doc/datasheet.md).
+  within about 1 dB of the transistors elsewhere (doc/datasheet.md). They
+  ran on 2026-12-23 with the 1/0.13 µm detector and have not been rerun
+  since, so they describe that earlier channel.
 ## Sign-off
 
 The project needs the `signoff` command, which judges every bench against the
@@ -290,17 +299,21 @@ minutes. Each bench has a budget in processor minutes, and a new bench pays
 for its time before its rows land. The calibration runs start from the
 operating point with the bias nodesets, raise `cal` at 0.6 µs and take three
 clocks a bit, at reltol 1e-3, and the channel bench integrates its on window
-by the trapezoidal rule at 1 ns steps.
+by the trapezoidal rule at 0.5 ns steps, as the front-end bench does (Design
+failures, "The front-end bench's step misread a longer detector"). The
+start-up rows run as two benches, the 2 µs ramp on one channel copy for
+62 µs (startup) and the 1 ms ramp on another (startup_slow), which costs
+about half of the two copies in one 1.05 ms run that they replace.
 
-The machine's speed varies from run to run: the clean-clone run of fbdaf62,
-the same design, took 18 min 8 s and 142 processor minutes, with the channel
-configuration at 115.8, the blocks at 22.4 and the core at 3.1 minutes.
+The machine's speed varies from run to run: a clean-clone run of fbdaf62
+took 18 min 8 s and 142 processor minutes, where another of 85a8000, the same
+design, took 14 min 27 s and 113.
 
 <!-- times: begin -->
 <!-- Written by scripts/ci_times.tcl from the run below; do not edit by hand. -->
 
-The clean-clone CI run of commit 85a8000 took 14 min 27 s of wall time and
-113 processor minutes on 8 cores, against 25 minutes and 160; the three
+The clean-clone CI run of commit c583dff took 14 min 42 s of wall time and
+114 processor minutes on 8 cores, against 25 minutes and 160; the three
 configurations took 113 of those minutes and the build and tests the rest.
 For each bench of the channel configuration, its runs (with the reruns of the
 planted faults), the median and the sum of their times; for the two other
@@ -309,22 +322,24 @@ configurations, their processor time as a whole. Budgets are processor minutes
 
 | Bench | Runs | Median a run | Sum | Budget |
 |---|---|---|---|---|
-| cal | 62 (10 for faults) | 29 s | 29.4 min | 42 min |
-| channel | 8 | 126 s | 16.9 min | 23 min |
-| drift | 5 | 14 s | 1.2 min | 2 min |
-| flow | 1 | 74 s | 1.2 min | 2 min |
-| headroom | 5 | 7 s | 1.1 min | 2 min |
-| loop | 5 | 29 s | 3.1 min | 5 min |
-| model | 6 (1 for faults) | 133 s | 14.5 min | 20 min |
-| noise | 5 | 8 s | 0.7 min | 2 min |
-| power | 1 | 28 s | 0.5 min | 1 min |
-| sar | 2 (1 for faults) | 76 s | 2.5 min | 4 min |
-| startup | 5 | 202 s | 16.4 min | 22 min |
-| thz | 1 | 2 s | 0.0 min | 1 min |
-| trim | 5 | 25 s | 2.8 min | 4 min |
-| all of parix | | | 88.6 min processor, 14.2 min wall | |
-| all of parix_blocks | 120 | | 21.6 min processor, 14.1 min wall | 23 min |
-| all of parix_core | 15 | | 2.5 min processor, 10.8 min wall | 4 min |
+| cal | 62 (10 for faults) | 26 s | 27.7 min | 40 min |
+| channel | 8 | 194 s | 25.8 min | 30 min |
+| drift | 5 | 12 s | 0.9 min | 2 min |
+| flow | 1 | 75 s | 1.2 min | 2 min |
+| front | 20 | 25 s | 8.5 min | 10 min |
+| headroom | 5 | 6 s | 0.9 min | 2 min |
+| loop | 5 | 28 s | 2.9 min | 5 min |
+| model | 6 (1 for faults) | 176 s | 17.7 min | 20 min |
+| noise | 5 | 10 s | 0.8 min | 2 min |
+| power | 1 | 19 s | 0.3 min | 1 min |
+| sar | 2 (1 for faults) | 60 s | 2.0 min | 4 min |
+| startup | 5 | 17 s | 1.3 min | 2 min |
+| startup_slow | 5 | 60 s | 5.6 min | 7 min |
+| thz | 1 | 1 s | 0.0 min | 1 min |
+| trim | 5 | 23 s | 2.9 min | 4 min |
+| all of parix | | | 95.4 min processor, 14.5 min wall | |
+| all of parix_blocks | 120 | | 15.5 min processor, 14.3 min wall | 21 min |
+| all of parix_core | 15 | | 2.4 min processor, 12.2 min wall | 4 min |
 
 <!-- times: end -->
 

@@ -26,7 +26,7 @@ the other cells are schematics with estimated wire loads.
 | rf | input | antenna, 92 Ω source returned to `ret`; the carrier reaches the detector's source |
 | ret | output | antenna DC return, about 20 mV, decoupled on chip by 12 pF |
 | out | output | readout output, at `vcmp` (about 0.70 V) after calibration, falling with the rectified signal; drives 1 pF |
-| ov2, ov1, ov0 | input | overdrive code, CMOS levels, Vov = 40 mV × (code + 1); code 4 (200 mV) is the operating point |
+| ov2, ov1, ov0 | input | overdrive code, CMOS levels, about 36 mV a code from 54 mV at code 0 (typical); code 4 (about 200 mV) is the operating point |
 | clk | input | search clock, 2 MHz, CMOS levels |
 | rst_n | input | asynchronous reset of the search logic, active low |
 | cal | input | a rising edge starts a calibration |
@@ -81,37 +81,36 @@ flatness").
 | fast_hot_low | ff | 1.14 V | 125 °C | bcs |
 
 The design, its benches and its configurations last changed in commit
-fbdaf62. After the commit that the table names, later commits changed only
-documents and merged copies of the benches' shared measures and file helpers;
-the clean-clone runs of fbdaf62 and of c8866f7 read the same 356 figures,
-every one.
+c583dff, the commit that the table names. Later commits changed only
+documents, the pending list's wording and the run-time budgets of
+scripts/ci_times.tcl.
 
 <!-- results: begin -->
 <!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->
 
-Every figure below is from one `.ci/run` on a clean clone of commit 85a8000,
+Every figure below is from one `.ci/run` on a clean clone of commit c583dff,
 with `signoff run` on each configuration. A row's figure is the worst over
 the corners and samples that it names, and its line is signoff's own.
 
 | Row | Limit and figure, as signoff printed them | Netlist | Run |
 |---|---|---|---|
-| resp_typical | 133.427 kV/W (at least 20) at typical | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_typical_cold | 141.419 kV/W (at least 20) at typical temp=-40 | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_typical_hot | 120.55 kV/W (at least 20) at typical temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_slow | 123.834 kV/W (at least 20) at slow | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_slow_cold | 142.031 kV/W (at least 20) at slow_cold | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_fast | 135.572 kV/W (at least 20) at fast | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_fast_hot | 113.907 kV/W (at least 20) at fast temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_fast_hot_low | 115.559 kV/W (at least 20) at fast_hot_low | drawn core extracted, other cells schematic | parix, bench channel |
-| offset_trimmed | 0.2555266 mV (at most 0.5) at typical start_offset=0.004 sample 2; 40 values from 0.0024866 to 0.25553 | drawn core extracted, other cells schematic | parix, bench cal |
-| offset_trimmed_corners | 0.1694138 mV (at most 0.5) at typical start_offset=0.004; 10 values from 0.002976 to 0.16941 | drawn core extracted, other cells schematic | parix, bench cal |
-| trim_range | 12.44316 mV (at least 10) at slow_cold; 5 values from 12.443 to 13.295 | drawn core extracted, other cells schematic | parix, bench trim |
-| noise_100k | 23.37729 nV/rtHz (at most 30) at slow; 5 values from 16.477 to 23.377 | drawn core extracted, other cells schematic | parix, bench noise |
-| bandwidth | 1375.211 kHz (at least 500) at slow; 5 values from 1375.2 to 2485.7 | drawn core extracted, other cells schematic | parix, bench loop |
-| phase_margin | 63.8884 deg (at least 55) at fast; 5 values from 63.888 to 70.412 | drawn core extracted, other cells schematic | parix, bench loop |
-| supply_power | 0.5565512 mW (at most 1.5) at typical | drawn core extracted, other cells schematic | parix, bench power |
-| startup | 4.947599 us (at most 20) at slow_cold; 5 values from 2.4786 to 4.9476 | drawn core extracted, other cells schematic | parix, bench startup |
-| model_agreement | 0.0289 dB (at most 1) at fast; 5 values from 0.005 to 0.0289 | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
+| resp_typical | 115.595 kV/W (at least 20) at typical | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_typical_cold | 119.519 kV/W (at least 20) at typical temp=-40 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_typical_hot | 107.863 kV/W (at least 20) at typical temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_slow | 111.766 kV/W (at least 20) at slow | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_slow_cold | 122.856 kV/W (at least 20) at slow_cold | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast | 113.14 kV/W (at least 20) at fast | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast_hot | 102.051 kV/W (at least 20) at fast temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast_hot_low | 102.893 kV/W (at least 20) at fast_hot_low | drawn core extracted, other cells schematic | parix, bench channel |
+| offset_trimmed | 0.2139486 mV (at most 0.5) at typical start_offset=0.004 sample 18; 40 values from 0.0010081 to 0.21395 | drawn core extracted, other cells schematic | parix, bench cal |
+| offset_trimmed_corners | 0.1718257 mV (at most 0.5) at slow_cold start_offset=-0.004; 10 values from 0.013088 to 0.17183 | drawn core extracted, other cells schematic | parix, bench cal |
+| trim_range | 12.22001 mV (at least 10) at slow_cold; 5 values from 12.22 to 13.294 | drawn core extracted, other cells schematic | parix, bench trim |
+| noise_100k | 22.78628 nV/rtHz (at most 30) at slow; 5 values from 15.612 to 22.786 | drawn core extracted, other cells schematic | parix, bench noise |
+| bandwidth | 1439.419 kHz (at least 500) at slow; 5 values from 1439.4 to 2785.9 | drawn core extracted, other cells schematic | parix, bench loop |
+| phase_margin | 63.1233 deg (at least 55) at fast; 5 values from 63.123 to 70.268 | drawn core extracted, other cells schematic | parix, bench loop |
+| supply_power | 0.5533949 mW (at most 1.5) at typical | drawn core extracted, other cells schematic | parix, bench power |
+| startup | 4.94243 us (at most 20) at slow_cold; 5 values from 2.2689 to 4.9424 | drawn core extracted, other cells schematic | parix, bench startup |
+| model_agreement | 0.0598 dB (at most 1) at fast_hot_low; 5 values from 0.0232 to 0.0598 | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
 | sar_bench | 0 (at most 0) at typical | parix_sar RTL, channel model and parix_cmp schematic | parix, bench sar |
 | sar_reset | 0 (at most 0) at typical | parix_sar RTL, channel model and parix_cmp schematic | parix, bench sar |
 | flow_setup_slow | 18.5633 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
@@ -119,35 +118,38 @@ the corners and samples that it names, and its line is signoff's own.
 | flow_setup_fast | 19.4388 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
 | flow_hold_fast | 0.1068 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
 | flow_violations | 0 (at most 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
-| startup_slow_ramp | 5.3 us (at most 20) at slow_cold; 5 values from 0 to 5.3 | drawn core extracted, other cells schematic | parix, bench startup |
-| startup_operating_point | 36.19567 % (at most 40) at fast_hot_low; 5 values from 5.5619 to 36.196 | drawn core extracted, other cells schematic | parix, bench startup |
-| offset_drift | 0.1584995 mV (at most 0.25) at fast; 5 values from 0.026285 to 0.1585 | drawn core extracted, other cells schematic | parix, bench drift |
-| loop_gain_dc | 45.3454 dB (at least 40) at fast_hot_low; 5 values from 45.345 to 56.507 | drawn core extracted, other cells schematic | parix, bench loop |
-| loop_gain_high | 45.41509 dB (at least 40) at fast_hot_low; 5 values from 45.415 to 56.576 | drawn core extracted, other cells schematic | parix, bench loop |
-| loop_gain_low | 41.80099 dB (at least 40) at fast_hot_low; 5 values from 41.801 to 53.374 | drawn core extracted, other cells schematic | parix, bench loop |
+| startup_slow_ramp | 9.1 us (at most 20) at slow_cold; 5 values from 0 to 9.1 | drawn core extracted, other cells schematic | parix, bench startup_slow |
+| startup_operating_point | 36.19567 % (at most 40) at fast_hot_low; 5 values from 10.215 to 36.196 | drawn core extracted, other cells schematic | parix, bench startup |
+| offset_drift | 0.1371326 mV (at most 0.25) at fast; 5 values from 0.053207 to 0.13713 | drawn core extracted, other cells schematic | parix, bench drift |
+| loop_gain_dc | 45.37102 dB (at least 40) at fast_hot_low; 5 values from 45.371 to 56.544 | drawn core extracted, other cells schematic | parix, bench loop |
+| loop_gain_high | 45.4157 dB (at least 40) at fast_hot_low; 5 values from 45.416 to 56.576 | drawn core extracted, other cells schematic | parix, bench loop |
+| loop_gain_low | 41.80161 dB (at least 40) at fast_hot_low; 5 values from 41.802 to 53.374 | drawn core extracted, other cells schematic | parix, bench loop |
 | readout_headroom_high | 55.3 mV (at least 50) at fast_hot_low; 5 values from 55.3 to 87.43 | drawn core extracted, other cells schematic | parix, bench headroom |
 | readout_headroom_low | 52.08 mV (at least 50) at fast_hot_low; 5 values from 52.08 to 87.46 | drawn core extracted, other cells schematic | parix, bench headroom |
-| offset_code_edge | 0.1895989 mV (at most 0.5) at typical start_offset=0.0035675; 2 values from 0.18333 to 0.1896 | drawn core extracted, other cells schematic | parix, bench cal |
-| model_nep | 14.4481 pW/rtHz (at most 150) at typical | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
-| resp_flat_low | 0.8537 (at least 0.8414) | as its rows | parix, goal over the rows that it names |
-| resp_flat_high | 1.0645 (at most 1.1885) | as its rows | parix, goal over the rows that it names |
-| offset_trimmed_stretch (stretch) | missed on the schematic: 0.2555266 mV (at most 0.25) at typical start_offset=0.004 sample 2; 40 values from 0.0024866 to 0.25553, 1 outside | drawn core extracted, other cells schematic | parix, bench cal |
-| offset_untrimmed (stretch) | measured on the schematic: 0.2631002 mV (no limit) at typical start_offset=-0.004, sigma of 20 samples; 2 values from 0.2631 to 0.29585 | drawn core extracted, other cells schematic | parix, bench cal |
-| thz_responsivity (stretch) | measured on the schematic: 124.0432 kV/W (no limit) at typical | drawn core extracted, other cells schematic | parix, bench thz |
-| det_channel | 4.036708 kOhm (at least 1.2, at most 6) at slow; 5 values from 3.4057 to 4.0367 | schematic | parix_blocks, bench det |
-| det_drain_carrier | 0.01772926 (at most 0.1) at fast; 5 values from 0.01224 to 0.017729 | schematic | parix_blocks, bench det |
-| gbias_overdrive | 193.8519 mV (at least 192, at most 208) at slow; 5 values from 193.85 to 204.17 | schematic | parix_blocks, bench gbias |
-| gbias_headroom | 276.969 mV (at least 150) at slow_cold; 5 values from 276.97 to 494.07 | schematic | parix_blocks, bench gbias |
-| bias_ir_flat | 0.6481633 % (at most 2) at slow; 5 values from 0.31325 to 0.64816 | schematic | parix_blocks, bench bias |
-| bias_currents | 36.2925 % (at most 40) at fast_hot_low; 5 values from 5.476 to 36.292 | schematic | parix_blocks, bench bias |
-| bias_settle | 1.184236 us (at most 20) at fast_hot_low; 5 values from 0.2428 to 1.1842 | schematic | parix_blocks, bench bias |
+| offset_code_edge | 0.1928016 mV (at most 0.5) at typical start_offset=0.0035125; 2 values from 0.18044 to 0.1928 | drawn core extracted, other cells schematic | parix, bench cal |
+| front_spread | 0.05969743 (at most 0.03) at typical, sigma/mean of 20 samples | drawn core extracted, other cells schematic | parix, bench front |
+| model_nep | 15.8866 pW/rtHz (at most 150) at typical | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
+| resp_flat_low | 0.88283 (at least 0.8414) | as its rows | parix, goal over the rows that it names |
+| resp_flat_high | 1.0628 (at most 1.1885) | as its rows | parix, goal over the rows that it names |
+| resp_flat_low_margin | 0.88283 (at least 0.8913) | as its rows | parix, goal over the rows that it names |
+| resp_flat_high_margin | 1.0628 (at most 1.122) | as its rows | parix, goal over the rows that it names |
+| offset_trimmed_stretch (stretch) | met on the schematic: 0.2139486 mV (at most 0.25) at typical start_offset=0.004 sample 18; 40 values from 0.0010081 to 0.21395 | drawn core extracted, other cells schematic | parix, bench cal |
+| offset_untrimmed (stretch) | measured on the schematic: 0.2197086 mV (no limit) at typical start_offset=-0.004, sigma of 20 samples; 2 values from 0.21971 to 0.25619 | drawn core extracted, other cells schematic | parix, bench cal |
+| thz_responsivity (stretch) | measured on the schematic: 78.42481 kV/W (no limit) at typical | drawn core extracted, other cells schematic | parix, bench thz |
+| det_channel | 1.787258 kOhm (at least 1.2, at most 6) at fast; 5 values from 1.7873 to 3.3858 | schematic | parix_blocks, bench det |
+| det_drain_carrier | 0.03376374 (at most 0.1) at fast; 5 values from 0.014591 to 0.033764 | schematic | parix_blocks, bench det |
+| gbias_overdrive | 206.3911 mV (at least 192, at most 208) at fast; 5 values from 194.54 to 206.39 | schematic | parix_blocks, bench gbias |
+| gbias_headroom | 391.6692 mV (at least 150) at slow_cold; 5 values from 391.67 to 602.2 | schematic | parix_blocks, bench gbias |
+| bias_ir_flat | 0.755045 % (at most 2) at slow; 5 values from 0.27948 to 0.75504 | schematic | parix_blocks, bench bias |
+| bias_currents | 36.2925 % (at most 40) at fast_hot_low; 5 values from 10.217 to 36.292 | schematic | parix_blocks, bench bias |
+| bias_settle | 1.166787 us (at most 20) at fast_hot_low; 5 values from 0.20884 to 1.1668 | schematic | parix_blocks, bench bias |
 | bias_settle_slow | 0 us (at most 20) at typical; 5 values from 0 to 0 | schematic | parix_blocks, bench bias |
-| bias_supply | 33.69931 uA (at most 50) at fast_hot_low; 5 values from 23.888 to 33.699 | schematic | parix_blocks, bench bias |
-| bias_loop_phase_margin | 70.2915 deg (at least 45) at fast; 5 values from 70.291 to 80.156 | schematic | parix_blocks, bench bias_loop |
-| refs_ret | 20.79072 mV (at least 19, at most 21) at fast; 5 values from 19.838 to 20.791 | schematic | parix_blocks, bench refs |
-| refs_vcmp | 0.6774535 V (at least 0.665, at most 0.735) at slow_cold; 5 values from 0.67745 to 0.71116 | schematic | parix_blocks, bench refs |
-| refs_current | 39.51603 uA (at most 40) at fast; 5 values from 30.714 to 39.516 | schematic | parix_blocks, bench refs |
-| refs_noise | 4.633196 nV/rtHz (at most 5) at slow; 5 values from 3.3828 to 4.6332 | schematic | parix_blocks, bench refs |
+| bias_supply | 32.73939 uA (at most 50) at fast_hot_low; 5 values from 23.46 to 32.739 | schematic | parix_blocks, bench bias |
+| bias_loop_phase_margin | 58.9352 deg (at least 45) at fast; 5 values from 58.935 to 72.988 | schematic | parix_blocks, bench bias_loop |
+| refs_ret | 20.84775 mV (at least 19, at most 21) at fast; 5 values from 19.944 to 20.848 | schematic | parix_blocks, bench refs |
+| refs_vcmp | 0.6785865 V (at least 0.665, at most 0.735) at slow_cold; 5 values from 0.67859 to 0.71157 | schematic | parix_blocks, bench refs |
+| refs_current | 39.53681 uA (at most 40) at fast; 5 values from 30.811 to 39.537 | schematic | parix_blocks, bench refs |
+| refs_noise | 4.650137 nV/rtHz (at most 5) at slow; 5 values from 3.3893 to 4.6501 | schematic | parix_blocks, bench refs |
 | dac_lsb | 208.71 nA (at least 190, at most 225) at fast_hot_low; 5 values from 208.1 to 208.71 | extracted | parix_blocks, bench dac |
 | dac_full_scale | 13.1356 uA (at least 12, at most 14.2) at fast; 5 values from 13.092 to 13.136 | extracted | parix_blocks, bench dac |
 | dac_half | 0.5055705 LSB (at least 0.4, at most 0.6) at slow_cold; 5 values from 0.5038 to 0.50557 | extracted | parix_blocks, bench dac |
@@ -175,10 +177,6 @@ the corners and samples that it names, and its line is signoff's own.
 The run's last lines:
 
 ```
-        note: mismatch was not simulated
-N/A   goals        no [[goal]] has a bound
-PASS  faults       1 of 1 items passed, 11 s
-figures: parix_fb.area_um2=1889.3 parix_dac.area_um2=9968.4 parix_amp.area_um2=57328
 SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
 == signoff/pending
 # Open items of the specification. Keys without a colon are the project's own:
@@ -186,7 +184,11 @@ SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
 differential_pair        not built yet: the specification's differential cross-coupled detector pair follows once every analog cell is drawn
 pixel_column             not built yet: the specification's multi-pixel column follows the differential pair
 offset_trimmed_stretch   the stretch row (0.25 mV, gates nothing) is missed at typical by one of 40 mismatch runs, 0.2555 mV with seed 2 from +4 mV; the offset record's worst over all five corners is 0.256 mV
-CI wall time: 867 s
+parix:spec:front_spread               the pixel spread row (3%) is missed: 5.97% over the 20 fixed seeds at typical (benches/front.sp, was 13.4%) after three recorded levers and the 2/0.26 um detector; the bipolar core and the detector's own threshold are left (Pixel spread record)
+parix:goals:resp_flat_low_margin      the 1 dB flatness goal (0.8913) is missed: 0.8817 at fast, 125 C on the channel bench with the 2/0.26 um detector (was 0.8537) after four recorded attempts; the replica's process term is left (Flatness margin)
+CI wall time: 882 s
+WALL 882.48 USER 6757.58 SYS 53.52
+rc 0
 ```
 
 <!-- results: end -->
@@ -194,7 +196,8 @@ CI wall time: 867 s
 ### Offset over mismatch at every corner
 
 CI samples mismatch at typical only. The offset record ("Offset record",
-`make offset-record` on 2026-12-24 at commit ba2430a, extracted core) runs the
+`make offset-record` on 2026-12-24 at commit ba2430a, extracted core, with the
+earlier 1/0.13 µm detector and bias core, not rerun since) runs the
 calibration over the 20 fixed mismatch seeds from −4 and +4 mV at each corner:
 
 | Corner | Worst trimmed | Mean trimmed | Over 0.25 mV | Sigma before trim |
@@ -210,13 +213,32 @@ runs, is 0.256 mV against the 0.25 mV stretch row (missed by one run, seed 2
 at typical from +4 mV): the trim leaves ±½ LSB (about 0.20 mV), and the rest
 of the comparator's, the DAC's and the half unit's error must fit in 0.05 mV.
 
+### Pixel spread
+
+A line of pixels needs no flat-field table only if one pixel's response is
+close to the next one's. The replica record (``make replica-record``,
+typical, the channel over the 20 fixed mismatch seeds) gives:
+
+| Design | Commit | Code 4 σ/mean | Code 4 range | Code 0 σ/mean |
+|---|---|---|---|---|
+| before the levers (1/0.13 µm detector) | de64fc8 | 8.3% | 117.8 to 155.5 kV/W | 8.2% |
+| landed (2/0.26 µm detector, bias levers) | 304c058 | 4.1% | 104.1 to 121.9 kV/W | 3.9% |
+
+The project's row front_spread judges the front end's rectified drain level
+over the same seeds, and reads 5.97% in the CI run of the table above
+against its 3% goal, which
+stays open. The Pixel spread record splits the rest: the bias core's single
+reference HBT and the detector's own threshold are the largest terms.
+
+![Spread over the 20 mismatch samples](plot_spread.png)
+
 ### Planted faults
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | garbled_comparator | the comparator's output reaches the logic through an inverter | offset_trimmed_corners: all 10 runs give no offset, since the gain from the 1 mV step leaves its 90 to 110 window, and the measure says so |
 | done_pulse | `done` falls one clock after it rises, so the half unit switches off again | sar_bench (18 of 18 cases fail) |
-| detector_width_slip | the detector drawn 100 µm wide instead of 1 µm | model_nep (910 pW/√Hz at typical against 150) |
+| detector_width_slip | the detector drawn 200 µm wide instead of 2 µm | model_nep (2158 pW/√Hz at typical against 150) |
 | fb_tap_slip | the divider's tap drawn one unit along the array | LVS of parix_fb |
 
 ## Model
@@ -249,11 +271,11 @@ for G, n and the threshold, and the channel's analog part with its code held
 for the gain, pole, trim LSB, `ret`, `vcmp`, the output swing and the noise.
 It then runs the model and the transistor channel on the same keyed carrier at
 −30 dBm. In the CI run of the table above, the fit at typical gave
-n = 1.146, a readout gain of 99.76, an LSB of 0.411 mV at the input, a
-closed-loop pole of 2.21 MHz and a white readout noise of 15.2 nV/√Hz with
-its 1/f corner at 34.7 kHz, and the model agreed with the transistor channel
-within 0.010 dB at typical, 0.009 dB at slow, 0.029 dB at fast, 0.014 dB at
-slow_cold and 0.005 dB at fast_hot_low. Both channels are read by the same
+n = 1.148, a readout gain of 99.76, an LSB of 0.412 mV at the input, a
+closed-loop pole of 2.22 MHz and a white readout noise of 15.2 nV/√Hz with
+its 1/f corner at 31.0 kHz, and the model agreed with the transistor channel
+within 0.041 dB at typical, 0.045 dB at slow, 0.047 dB at fast, 0.023 dB at
+slow_cold and 0.060 dB at fast_hot_low. Both channels are read by the same
 deck, so they share its trapezoidal on window.
 
 ### Records
@@ -261,8 +283,9 @@ deck, so they share its trapezoidal on window.
 The records run on the model at typical, fitted at each temperature, and each
 checks three points against the transistor channel (`make model-records`,
 2026-12-23, extracted core). They ran before the readout was redrawn for
-headroom, before the gate bias sank its PTAT share at the replica and before
-the channel bench moved to the trapezoidal rule, and have not been rerun
+headroom, before the gate bias sank its PTAT share at the replica, before
+the channel bench moved to the trapezoidal rule and before the detector
+became 2/0.26 µm with its new code law, and have not been rerun
 since, so their figures describe that earlier channel.
 
 - Responsivity against code and temperature (doc/model_code_record.rst): at
@@ -301,7 +324,8 @@ utilisation.
 ## Plots
 
 The plots are drawn by doc/plots.py (`make plots`) from the spec/values.csv
-and run folders of the CI run named above, and from the model's records.
+and run folders of the CI run named above, from the model's records, and
+from the two replica records (the spread plot above).
 
 ![Responsivity over the corners](plot_resp_corners.png)
 ![Loop gain at typical](plot_loop.png)
@@ -312,16 +336,22 @@ and run folders of the CI run named above, and from the model's records.
 
 ## Open items
 
-Every locked row is met at the five corners, and signoff/pending holds only
-the project's own rows: the stretch row offset_trimmed_stretch (0.25 mV, which
-gates nothing) is missed at typical by one of the 40 mismatch runs, 0.2555 mV,
-and the offset record above gives 0.256 mV as the worst over every corner; and
-the specification's later parts are not built yet, a differential
-cross-coupled detector pair and a multi-pixel column. parix_det, parix_gbias, parix_bias, parix_refs and
-parix_cmp are not drawn, so every channel figure is on those schematics with
-estimated wire loads. The redrawn parix_amp's n-well rows run the full width
-of the cell while the PMOS rows above the cascodes fill about two thirds of
-it, so about a fifth of its 57,328 µm² is empty well; compacting it is left
-for the issue that draws the rest of the channel. ngspice has no periodic
-noise analysis, so the comparator's noise during calibration is not
-simulated.
+Every locked row is met at the five corners. signoff/pending holds the
+project's own rows that are still missed:
+
+- front_spread, the front end's spread over the 20 fixed seeds, reads 5.97%
+  against 3% (Pixel spread record).
+- resp_flat_low_margin, every responsivity point within 1 dB of typical,
+  reads 0.8828 at fast and 125 °C against 0.8913 (Flatness margin). The
+  specification's ±1.5 dB row passes.
+- The differential cross-coupled detector pair and the multi-pixel column,
+  the specification's later parts, are not built yet.
+
+The stretch row offset_trimmed_stretch is met in CI (0.214 mV over the 40
+mismatch runs at typical), but the offset record over every corner ran on
+the earlier design (commit ba2430a) and has not been rerun. parix_det,
+parix_gbias, parix_bias, parix_refs and parix_cmp are not drawn, so every
+channel figure is on those schematics with estimated wire loads. About a
+fifth of parix_amp's 57,328 µm² is empty n-well, since its well rows run the
+full width of the cell. ngspice has no periodic noise analysis, so the
+comparator's noise during calibration is not simulated.
