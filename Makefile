@@ -140,12 +140,12 @@ tests: reset-test
 
 # RECORDS
 # Longer than CI allows; each writes its table under doc/ with the date.
-# JOBS, where a record takes it, caps its parallel runs (default: every core).
+# CORES, where a record takes it, caps its parallel runs (default: every core).
 crossings: netlists sar
 	tclsh scripts/crossings.tcl
 
 replica-record: netlists sar
-	tclsh scripts/replica_record.tcl $(JOBS)
+	tclsh scripts/replica_record.tcl
 
 offset-record: netlists sar
 	tclsh scripts/offset_record.tcl

@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches common files.tcl]
+source [file join $root benches common statistics.tcl]
 cd $root
 
 set corners {typical slow fast slow_cold fast_hot_low}
@@ -18,14 +19,6 @@ proc figure {log name} {
         error "no $name in $log"
     }
     return $value
-}
-
-proc statistics {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values]/double($count)}]
-    set square 0.0
-    foreach value $values {set square [expr {$square + ($value - $mean)**2}]}
-    return [list $mean [expr {sqrt($square/($count - 1))}]]
 }
 
 # RUNS

@@ -3,12 +3,12 @@
 # overdrive codes 0 and 4, typical corner, and writes doc/replica_record.rst.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches common statistics.tcl]
 cd $root
 
 set codes {0 4}
 set samples 20
-set cores [expr {[llength $argv] ? [lindex $argv 0] : [exec nproc]}]
-if {![string is integer -strict $cores] || $cores < 1} {error "usage: tclsh scripts/replica_record.tcl ?CORES?"}
+set cores [expr {[info exists env(CORES)] ? $env(CORES) : [exec nproc]}]
 set commit [exec git rev-parse --short HEAD]
 if {[exec git status --porcelain -- xschem spice benches signoff layout] ne ""} {append commit " with uncommitted changes"}
 
@@ -44,18 +44,6 @@ foreach code $codes {
     }
     dict set table $code nominal [responsivity $folder/$nominal/run.log]
     dict set table $code values $values
-}
-
-# STATISTICS
-proc statistics {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values]/double($count)}]
-    set square 0.0
-    foreach value $values {set square [expr {$square + ($value - $mean)**2}]}
-    set sigma [expr {sqrt($square/($count - 1))}]
-    set low [tcl::mathfunc::min {*}$values]
-    set high [tcl::mathfunc::max {*}$values]
-    return [list $mean $sigma $low $high]
 }
 
 # RECORD

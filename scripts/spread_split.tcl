@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches common files.tcl]
+source [file join $root benches common statistics.tcl]
 cd $root
 
 set samples 20
@@ -138,16 +139,6 @@ foreach {name on benches} $configurations {
 run "signoff sim signoff/parix.toml front --corner typical --samples 0 --out build/spread/nominal"
 if {![regexp -line {^rect_uv\s*=\s*(\S+)} [slurp build/spread/nominal/spec/front/typical/run.log] -> nominal]} {
     error "no rect_uv in the nominal run"
-}
-
-# STATISTICS
-proc statistics {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values]/double($count)}]
-    set square 0.0
-    foreach value $values {set square [expr {$square + ($value - $mean)**2}]}
-    set sigma [expr {sqrt($square/($count - 1))}]
-    return [list $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
 # RECORD
