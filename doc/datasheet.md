@@ -82,8 +82,8 @@ flatness").
 
 The design, its benches and its configurations last changed in commit
 c583dff, the commit that the table names. Later commits changed only
-documents, the pending list's wording and the run-time budgets of
-scripts/ci_times.tcl.
+documents, the pending list's wording, the run-time budgets of
+scripts/ci_times.tcl and the records' scripts, which CI does not run.
 
 <!-- results: begin -->
 <!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->
