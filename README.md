@@ -307,7 +307,10 @@ about half of the two copies in one 1.05 ms run that they replace.
 
 The machine's speed varies from run to run: a clean-clone run of fbdaf62
 took 18 min 8 s and 142 processor minutes, where another of 85a8000, the same
-design, took 14 min 27 s and 113.
+design, took 14 min 27 s and 113. For the design of the table below, clean
+clones took 14 min 42 s and 114 minutes (c583dff), 17 min 33 s and 134
+(37a38a0) and 20 min 23 s and 152 (eca1e01), each reading the same 360
+figures, so the slowest is within 8 processor minutes of CI's 160.
 
 <!-- times: begin -->
 <!-- Written by scripts/ci_times.tcl from the run below; do not edit by hand. -->
