@@ -138,6 +138,16 @@ reset-test:
 
 tests: reset-test
 
+# LATCH-UP TEST
+# The kit's tie distances (LU.a, LU.b) read on every part of each drawn
+# cell's diffusions, with a known answer on a patched copy of parix_amp.
+.PHONY: latchup-test
+
+latchup-test: layout
+	tclsh tests/latchup.tcl
+
+tests: latchup-test
+
 # RECORDS
 # Longer than CI allows; each writes its table under doc/ with the date.
 # CORES, where a record takes it, caps its parallel runs (default: every core).

@@ -274,7 +274,7 @@ README's table of results names, unless the row names another run.
      - parix_amp redrawn: a plain diode top mirror with an output cascode
        (M11, MPBP, MNBP and RP removed), NMOS sinks of ten 60 µm / 8 µm
        units a side, a PMOS input pair of 240 µm / 2 µm in 15 µm fingers,
-       and MFS biased from its own diode. Area 57,328 µm² against 33,572 before.
+       and MFS biased from its own diode. Area 57,414 µm² against 33,572 before.
      - Our own rows readout_headroom_high and readout_headroom_low
        (benches/headroom.tcl, Vds − Vdsat of every parix_amp device inside
        the channel on its extraction, diode-connected devices apart) ≥ 50 mV:

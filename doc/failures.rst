@@ -602,3 +602,16 @@ typical (``signoff sim signoff/parix.toml cal --corner typical --samples 0
 --at start_offset=...``). Fix: the cases moved to 3.4725 and 3.5125 mV,
 which give codes 40 and 41. With the spread levers merged the edge sits
 between 3.495 and 3.500 mV, and the two cases still give codes 40 and 41.
+
+The cascode row's diffusion lay out of a substrate tie's reach
+-------------------------------------------------------------
+
+parix_amp drew each row's tie strip at its base only. The NMOS cascode row
+is 20 µm tall, so the top 1.3 µm of its diffusion lay 20 to 21.3 µm from the
+nearest substrate tie, over seven regions, against the 20 µm of the kit's
+LU.b. signoff's DRC passed it: the kit's deck marks an N+Activ region only
+when no part of it is within 20 µm of a tie. Fix: the cascode row gets a
+second substrate tie strip above it, on the vss columns, as the top source
+row already had a well tie. tests/latchup.tcl now reads LU.a and LU.b on
+every part of each drawn cell's diffusions (layout/latchup.drc), and a
+patched copy without the new strip gives seven LU.b markers.

@@ -52,7 +52,7 @@ set bus_offset 0.775                     ;# gate buses beyond the diffusion
 set segment_gap 0.6
 set track_margin 0.7
 set column_pitch 1.0
-set region_gap 1.0                       ;# between the NMOS rows and the well
+set region_gap 1.0                       ;# between the NMOS rows' top tie and the well
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -264,9 +264,12 @@ proc track_height {row net} {
     return [dict get $state::rows $row heights $net]
 }
 
-proc tap_row {row x1 x2} {
+# A row's tie strip at its base, or at the given height
+proc tap_row {row x1 x2 {base ""}} {
     variable tap_width
-    set base [row_value $row base]
+    if {$base eq ""} {
+        set base [row_value $row base]
+    }
     set p [expr {[row_value $row type] eq "p"}]
     tap_strip [expr {$p ? "ntap" : "ptap"}] $x1 $base $x2 [expr {$base + $tap_width}]
     lappend state::taps [list $row [expr {$base + $tap_width / 2.0}] [expr {$p ? "vdd" : "vss"}]]
@@ -642,7 +645,8 @@ foreach item [runs [interleave [expr {[dict get $bottom_cascode fingers] / 2}]]]
 }
 lappend segments [dummy_segment n $l vss 1]
 draw_row cascode n $base $segments {vss s3 d1 vcn d2 s4}
-set base [expr {[next_base cascode] + $region_gap}]
+set cascode_top_tap [next_base cascode]
+set base [expr {$cascode_top_tap + $tap_width + $region_gap}]
 
 # PMOS MIRROR AND CASCODE
 # M9 (d1) and M10 (t2) interleave on one rail segment, and M12 has a
@@ -721,11 +725,13 @@ foreach name $row_names {
         tap_row $name [expr {$vss_left - 0.4}] [expr {$nmos_right + 0.5}]
     }
 }
-# The source rows are 20 um tall, so the top one gets a second tap strip
-# above it (LU.a: no PMOS diffusion more than 20 um from a well tie).
+# The cascode and source rows are 20 um tall, so the cascode row and the top
+# source row get a second tap strip above them: no part of an NMOS diffusion
+# more than 20 um from a substrate tie (LU.b), and none of a PMOS diffusion
+# more than 20 um from a well tie (LU.a).
+tap_row cascode [expr {$vss_left - 0.4}] [expr {$nmos_right + 0.5}] $cascode_top_tap
 set top_tap [next_base [lindex $source_names end]]
-tap_strip ntap [expr {$vdd_left - 0.4}] $top_tap [expr {$vdd_right + 0.4}] [expr {$top_tap + $tap_width}]
-lappend state::taps [list [lindex $source_names end] [expr {$top_tap + $tap_width / 2.0}] vdd]
+tap_row [lindex $source_names end] [expr {$vdd_left - 0.4}] [expr {$vdd_right + 0.4}] $top_tap
 paint_box nwell [expr {$vdd_left - 0.9}] [expr {[row_value top base] - 0.5}] \
     [expr {$vdd_right + 0.9}] [expr {$top_tap + $tap_width + 1.0}]
 

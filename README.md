@@ -186,11 +186,16 @@ into build/layout/magic and then adds the EXTBlock layer over every rppd
 (layout/extblock.py, KLayout), which Magic leaves out and the kit's LVS needs;
 no GDS is committed. `signoff run signoff/parix_core.toml` holds the three
 cells to zero DRC errors in the kit's KLayout deck, an LVS match with netgen,
-and one row each on its extraction alone.
+and one row each on its extraction alone. The kit's deck passes an N+Activ
+region whole when any part of it lies within 20 µm of a substrate tie, so
+`make latchup-test` (tests/latchup.tcl with layout/latchup.drc, part of
+`make check`) reads the tie distances LU.a and LU.b on every part of each
+drawn cell's diffusions, and checks that a patched copy of parix_amp without
+its cascode row's upper tie strip gives LU.b markers.
 
 | Cell | Area | Matching as drawn | Own row on the extraction |
 |---|---|---|---|
-| parix_amp | 57,328 µm² | input pair as 16 fingers of 15 µm a device over two rows, AABB…BBAA with the rows swapped and a dummy finger at each end of a row; PMOS sources and NMOS sinks as unit arrays dealt in common centroid; NMOS cascodes interdigitated ABBA; the top mirror's M9 and M10 interleaved on one rail segment; Cc as cap_cmim | amp_gbw ≥ 60 MHz: 99.2 MHz at slow |
+| parix_amp | 57,414 µm² | input pair as 16 fingers of 15 µm a device over two rows, AABB…BBAA with the rows swapped and a dummy finger at each end of a row; PMOS sources and NMOS sinks as unit arrays dealt in common centroid; NMOS cascodes interdigitated ABBA; the top mirror's M9 and M10 interleaved on one rail segment; Cc as cap_cmim | amp_gbw ≥ 60 MHz: 99.2 MHz at slow |
 | parix_fb | 1,889 µm² | 105 rppd units in one row, R1 at the centre of R2's units, two dummies on the left and three on the right | fb_ratio 99 to 101: 100.0001 at every corner |
 | parix_dac | 9,968 µm² | 89 PMOS units in a common-centroid core of 3 by 30, in a ring of dummy units, with a well-tie row across its middle | dac_full_scale 12.0 to 14.2 µA: 13.09 to 13.14 µA |
 
@@ -209,6 +214,7 @@ make check           # own tests, signoff run on each configuration in signoff/,
 make layout          # the drawn core into build/layout
 make model           # the Verilog-A channel model into build/model (OpenVAF)
 make sar-bench       # the search logic's bench and reset test through signoff
+make latchup-test    # the drawn cells' tie distances, every part of each diffusion
 make flow            # the stock OpenROAD flow on parix_sar into build/flow
 make pictures        # the layout pictures in doc/
 make plots           # the datasheet's plots from the sign-off run in PLOT_RUN

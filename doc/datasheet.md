@@ -309,7 +309,7 @@ device generators. The areas are the bounding boxes that signoff reports.
 
 | Cell | Area | Matching |
 |---|---|---|
-| parix_amp | 57,328 µm² | common-centroid input pair with dummies, unit arrays for the sources and sinks |
+| parix_amp | 57,414 µm² | common-centroid input pair with dummies, unit arrays for the sources and sinks |
 | parix_fb | 1,889 µm² | R1 at the centre of R2's units in one row with dummy ends |
 | parix_dac | 9,968 µm² | common-centroid unit array in a ring of dummies |
 
@@ -352,6 +352,6 @@ mismatch runs at typical), but the offset record over every corner ran on
 the earlier design (commit ba2430a) and has not been rerun. parix_det,
 parix_gbias, parix_bias, parix_refs and parix_cmp are not drawn, so every
 channel figure is on those schematics with estimated wire loads. About a
-fifth of parix_amp's 57,328 µm² is empty n-well, since its well rows run the
+fifth of parix_amp's 57,414 µm² is empty n-well, since its well rows run the
 full width of the cell. ngspice has no periodic noise analysis, so the
 comparator's noise during calibration is not simulated.
