@@ -13,6 +13,12 @@ xafe vdd 0 rf ret out ov0 ov1 ov2 t0 t1 t2 t3 t4 t5 half strobe q inn inn parix_
 vantenna antenna ret dc 0
 rantenna antenna rf 92
 
+* A point of the code-63 sweep far past its crossing takes more than the
+* default 50 Newton iterations at slow_cold with the extracted amplifier;
+* short of them it falls back to gmin and source stepping and a transient
+* operating point, which stalled there.
+.option itl2=200
+
 .control
 set num_threads=1
 save v(out) v(xafe.vcmp)

@@ -615,3 +615,16 @@ second substrate tie strip above it, on the vss columns, as the top source
 row already had a well tie. tests/latchup.tcl now reads LU.a and LU.b on
 every part of each drawn cell's diffusions (layout/latchup.drc), and a
 patched copy without the new strip gives seven LU.b markers.
+
+The trim bench stalled at slow_cold on the redrawn amplifier
+------------------------------------------------------------
+
+After the cascode row's tie strip moved the amplifier's wiring, the trim
+bench's code-63 sweep at slow_cold stopped at an antenna level of 52.8 mV,
+40 mV past its crossing: the point took more than ngspice's default 50
+Newton iterations, fell back to gmin stepping, source stepping and a
+transient operating point, and ended on "timestep too small" at the bias
+core's Q1 after 7.4 processor minutes. Fix: the bench allows 200 iterations
+a point (``itl2``). It then reads 12.24 mV of trim range at slow_cold and
+12.24 to 13.29 mV over the five corners (``signoff sim signoff/parix.toml
+trim -j 5``, extracted core).
