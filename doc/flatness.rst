@@ -363,7 +363,9 @@ Open
 ----
 
 - The 1 dB goal is missed by 0.08 dB: 0.8828 at fast and 125 °C and 0.8901
-  at fast_hot_low in CI. The high side (1.0628 at slow_cold) meets it. It
+  at fast_hot_low in the CI run of c583dff, and 0.8825 at fast and 125 °C in
+  that of deb4a14, with the amplifier's cascode row under a second tie
+  strip. The high side (1.0628 and 1.0625 at slow_cold) meets it. It
   stands in signoff/pending after the four attempts above.
 - A 3/0.39 µm detector meets the goal at the front end, but only with the
   overdrive at slow and fast_hot_low within about 0.5 mV of the row's two

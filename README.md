@@ -65,36 +65,35 @@ The datasheet ("Parix terahertz detector channel") carries the same table
 with the operating conditions, the planted faults, the model and the plots.
 
 The design, its benches and its configurations last changed in commit
-c583dff, the commit that the table names. Later commits changed only
-documents, the pending list's wording, the run-time budgets of
-scripts/ci_times.tcl and the records' scripts, which CI does not run.
+deb4a14, the commit that the table names. Later commits changed only
+documents and the pending list's wording.
 
 <!-- results: begin -->
 <!-- Written by scripts/results_table.tcl from the report folders of the run below; do not edit by hand. -->
 
-Every figure below is from one `.ci/run` on a clean clone of commit c583dff,
+Every figure below is from one `.ci/run` on a clean clone of commit deb4a14,
 with `signoff run` on each configuration. A row's figure is the worst over
 the corners and samples that it names, and its line is signoff's own.
 
 | Row | Limit and figure, as signoff printed them | Netlist | Run |
 |---|---|---|---|
-| resp_typical | 115.595 kV/W (at least 20) at typical | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_typical | 115.604 kV/W (at least 20) at typical | drawn core extracted, other cells schematic | parix, bench channel |
 | resp_typical_cold | 119.519 kV/W (at least 20) at typical temp=-40 | drawn core extracted, other cells schematic | parix, bench channel |
 | resp_typical_hot | 107.863 kV/W (at least 20) at typical temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
 | resp_slow | 111.766 kV/W (at least 20) at slow | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_slow_cold | 122.856 kV/W (at least 20) at slow_cold | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_fast | 113.14 kV/W (at least 20) at fast | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_fast_hot | 102.051 kV/W (at least 20) at fast temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
-| resp_fast_hot_low | 102.893 kV/W (at least 20) at fast_hot_low | drawn core extracted, other cells schematic | parix, bench channel |
-| offset_trimmed | 0.2139486 mV (at most 0.5) at typical start_offset=0.004 sample 18; 40 values from 0.0010081 to 0.21395 | drawn core extracted, other cells schematic | parix, bench cal |
-| offset_trimmed_corners | 0.1718257 mV (at most 0.5) at slow_cold start_offset=-0.004; 10 values from 0.013088 to 0.17183 | drawn core extracted, other cells schematic | parix, bench cal |
-| trim_range | 12.22001 mV (at least 10) at slow_cold; 5 values from 12.22 to 13.294 | drawn core extracted, other cells schematic | parix, bench trim |
+| resp_slow_cold | 122.829 kV/W (at least 20) at slow_cold | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast | 113.21 kV/W (at least 20) at fast | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast_hot | 102.019 kV/W (at least 20) at fast temp=125 | drawn core extracted, other cells schematic | parix, bench channel |
+| resp_fast_hot_low | 102.898 kV/W (at least 20) at fast_hot_low | drawn core extracted, other cells schematic | parix, bench channel |
+| offset_trimmed | 0.2270316 mV (at most 0.5) at typical start_offset=-0.004 sample 11; 40 values from 0.0041854 to 0.22703 | drawn core extracted, other cells schematic | parix, bench cal |
+| offset_trimmed_corners | 0.1718255 mV (at most 0.5) at slow_cold start_offset=-0.004; 10 values from 0.013087 to 0.17183 | drawn core extracted, other cells schematic | parix, bench cal |
+| trim_range | 12.24056 mV (at least 10) at slow_cold; 5 values from 12.241 to 13.294 | drawn core extracted, other cells schematic | parix, bench trim |
 | noise_100k | 22.78628 nV/rtHz (at most 30) at slow; 5 values from 15.612 to 22.786 | drawn core extracted, other cells schematic | parix, bench noise |
-| bandwidth | 1439.419 kHz (at least 500) at slow; 5 values from 1439.4 to 2785.9 | drawn core extracted, other cells schematic | parix, bench loop |
-| phase_margin | 63.1233 deg (at least 55) at fast; 5 values from 63.123 to 70.268 | drawn core extracted, other cells schematic | parix, bench loop |
+| bandwidth | 1439.436 kHz (at least 500) at slow; 5 values from 1439.4 to 2785.9 | drawn core extracted, other cells schematic | parix, bench loop |
+| phase_margin | 63.123 deg (at least 55) at fast; 5 values from 63.123 to 70.268 | drawn core extracted, other cells schematic | parix, bench loop |
 | supply_power | 0.5533949 mW (at most 1.5) at typical | drawn core extracted, other cells schematic | parix, bench power |
-| startup | 4.94243 us (at most 20) at slow_cold; 5 values from 2.2689 to 4.9424 | drawn core extracted, other cells schematic | parix, bench startup |
-| model_agreement | 0.0598 dB (at most 1) at fast_hot_low; 5 values from 0.0232 to 0.0598 | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
+| startup | 4.959195 us (at most 20) at slow_cold; 5 values from 2.2695 to 4.9592 | drawn core extracted, other cells schematic | parix, bench startup |
+| model_agreement | 0.0594 dB (at most 1) at fast_hot_low; 5 values from 0.0251 to 0.0594 | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
 | sar_bench | 0 (at most 0) at typical | parix_sar RTL, channel model and parix_cmp schematic | parix, bench sar |
 | sar_reset | 0 (at most 0) at typical | parix_sar RTL, channel model and parix_cmp schematic | parix, bench sar |
 | flow_setup_slow | 18.5633 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
@@ -102,23 +101,23 @@ the corners and samples that it names, and its line is signoff's own.
 | flow_setup_fast | 19.4388 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
 | flow_hold_fast | 0.1068 ns (at least 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
 | flow_violations | 0 (at most 0) at typical | routed parix_sar, kit Liberty | parix, bench flow |
-| startup_slow_ramp | 9.1 us (at most 20) at slow_cold; 5 values from 0 to 9.1 | drawn core extracted, other cells schematic | parix, bench startup_slow |
+| startup_slow_ramp | 9.157705 us (at most 20) at slow_cold; 5 values from 0 to 9.1577 | drawn core extracted, other cells schematic | parix, bench startup_slow |
 | startup_operating_point | 36.19567 % (at most 40) at fast_hot_low; 5 values from 10.215 to 36.196 | drawn core extracted, other cells schematic | parix, bench startup |
-| offset_drift | 0.1371326 mV (at most 0.25) at fast; 5 values from 0.053207 to 0.13713 | drawn core extracted, other cells schematic | parix, bench drift |
+| offset_drift | 0.1371392 mV (at most 0.25) at fast; 5 values from 0.05321 to 0.13714 | drawn core extracted, other cells schematic | parix, bench drift |
 | loop_gain_dc | 45.37102 dB (at least 40) at fast_hot_low; 5 values from 45.371 to 56.544 | drawn core extracted, other cells schematic | parix, bench loop |
 | loop_gain_high | 45.4157 dB (at least 40) at fast_hot_low; 5 values from 45.416 to 56.576 | drawn core extracted, other cells schematic | parix, bench loop |
 | loop_gain_low | 41.80161 dB (at least 40) at fast_hot_low; 5 values from 41.802 to 53.374 | drawn core extracted, other cells schematic | parix, bench loop |
 | readout_headroom_high | 55.3 mV (at least 50) at fast_hot_low; 5 values from 55.3 to 87.43 | drawn core extracted, other cells schematic | parix, bench headroom |
 | readout_headroom_low | 52.08 mV (at least 50) at fast_hot_low; 5 values from 52.08 to 87.46 | drawn core extracted, other cells schematic | parix, bench headroom |
-| offset_code_edge | 0.1928016 mV (at most 0.5) at typical start_offset=0.0035125; 2 values from 0.18044 to 0.1928 | drawn core extracted, other cells schematic | parix, bench cal |
-| front_spread | 0.05969743 (at most 0.03) at typical, sigma/mean of 20 samples | drawn core extracted, other cells schematic | parix, bench front |
+| offset_code_edge | 0.1928014 mV (at most 0.5) at typical start_offset=0.0035125; 2 values from 0.18044 to 0.1928 | drawn core extracted, other cells schematic | parix, bench cal |
+| front_spread | 0.05970763 (at most 0.03) at typical, sigma/mean of 20 samples | drawn core extracted, other cells schematic | parix, bench front |
 | model_nep | 15.8866 pW/rtHz (at most 150) at typical | model fitted on the channel, drawn core extracted, other cells schematic | parix, bench model |
-| resp_flat_low | 0.88283 (at least 0.8414) | as its rows | parix, goal over the rows that it names |
-| resp_flat_high | 1.0628 (at most 1.1885) | as its rows | parix, goal over the rows that it names |
-| resp_flat_low_margin | 0.88283 (at least 0.8913) | as its rows | parix, goal over the rows that it names |
-| resp_flat_high_margin | 1.0628 (at most 1.122) | as its rows | parix, goal over the rows that it names |
-| offset_trimmed_stretch (stretch) | met on the schematic: 0.2139486 mV (at most 0.25) at typical start_offset=0.004 sample 18; 40 values from 0.0010081 to 0.21395 | drawn core extracted, other cells schematic | parix, bench cal |
-| offset_untrimmed (stretch) | measured on the schematic: 0.2197086 mV (no limit) at typical start_offset=-0.004, sigma of 20 samples; 2 values from 0.21971 to 0.25619 | drawn core extracted, other cells schematic | parix, bench cal |
+| resp_flat_low | 0.88249 (at least 0.8414) | as its rows | parix, goal over the rows that it names |
+| resp_flat_high | 1.0625 (at most 1.1885) | as its rows | parix, goal over the rows that it names |
+| resp_flat_low_margin | 0.88249 (at least 0.8913) | as its rows | parix, goal over the rows that it names |
+| resp_flat_high_margin | 1.0625 (at most 1.122) | as its rows | parix, goal over the rows that it names |
+| offset_trimmed_stretch (stretch) | met on the schematic: 0.2270316 mV (at most 0.25) at typical start_offset=-0.004 sample 11; 40 values from 0.0041854 to 0.22703 | drawn core extracted, other cells schematic | parix, bench cal |
+| offset_untrimmed (stretch) | measured on the schematic: 0.2897 mV (no limit) at typical start_offset=-0.004, sigma of 20 samples; 2 values from 0.2897 to 0.326 | drawn core extracted, other cells schematic | parix, bench cal |
 | thz_responsivity (stretch) | measured on the schematic: 78.42481 kV/W (no limit) at typical | drawn core extracted, other cells schematic | parix, bench thz |
 | det_channel | 1.787258 kOhm (at least 1.2, at most 6) at fast; 5 values from 1.7873 to 3.3858 | schematic | parix_blocks, bench det |
 | det_drain_carrier | 0.03376374 (at most 0.1) at fast; 5 values from 0.014591 to 0.033764 | schematic | parix_blocks, bench det |
@@ -140,38 +139,38 @@ the corners and samples that it names, and its line is signoff's own.
 | dac_dnl_mid | 0.03244174 LSB (at most 0.5) at slow; 5 values from 0.018184 to 0.032442 | extracted | parix_blocks, bench dac |
 | dac_unit_sigma | 0.006927215 (at most 0.01) at typical, sigma/mean of 20 samples | extracted | parix_blocks, bench dac |
 | amp_gbw_typical | 134.7208 MHz (at least 100) at typical | extracted | parix_blocks, bench amp |
-| amp_gbw | 99.19985 MHz (at least 60) at slow; 5 values from 99.2 to 174.34 | extracted | parix_blocks, bench amp |
+| amp_gbw | 99.19991 MHz (at least 60) at slow; 5 values from 99.2 to 174.34 | extracted | parix_blocks, bench amp |
 | amp_a0 | 85.03845 dB (at least 80) at fast_hot_low; 5 values from 85.038 to 95.349 | extracted | parix_blocks, bench amp |
-| amp_closed_bw | 1698.437 kHz (at least 500) at slow; 5 values from 1698.4 to 3365.8 | extracted | parix_blocks, bench amp |
-| amp_pm | 61.7557 deg (at least 55) at fast; 5 values from 61.756 to 70.105 | extracted | parix_blocks, bench amp |
+| amp_closed_bw | 1698.466 kHz (at least 500) at slow; 5 values from 1698.5 to 3365.9 | extracted | parix_blocks, bench amp |
+| amp_pm | 61.7555 deg (at least 55) at fast; 5 values from 61.755 to 70.105 | extracted | parix_blocks, bench amp |
 | amp_noise | 16.43885 nV/rtHz (at most 18) at slow; 5 values from 11.143 to 16.439 | extracted | parix_blocks, bench amp |
 | amp_current | 403.024 uA (at most 550) at fast_hot_low; 5 values from 386.04 to 403.02 | extracted | parix_blocks, bench amp |
 | amp_rest | 0.7432319 V (at least 0.6, at most 0.8) at slow_cold; 5 values from 0.66796 to 0.74323 | extracted | parix_blocks, bench amp |
-| amp_swing | 0.4903844 % (at most 2) at fast_hot_low; 5 values from 0.091924 to 0.49038 | extracted | parix_blocks, bench amp |
-| amp_offset_sigma | 0.2475369 mV (at most 1) at typical, sigma of 20 samples | extracted | parix_blocks, bench amp |
+| amp_swing | 0.4905348 % (at most 2) at fast_hot_low; 5 values from 0.091964 to 0.49053 | extracted | parix_blocks, bench amp |
+| amp_offset_sigma | 0.1880354 mV (at most 1) at typical, sigma of 20 samples | extracted | parix_blocks, bench amp |
 | cmp_delay | 1.795198 ns (at most 50) at slow; 5 values from 0.84844 to 1.7952 | schematic | parix_blocks, bench cmp |
 | cmp_offset | 2.26801 mV (at most 5) at typical, sigma of 20 samples | schematic | parix_blocks, bench cmp |
 | search_code | 0 (at least 0, at most 0) at typical target=37.3; 15 values from 0 to 0 | schematic | parix_blocks, bench search |
 | search_time | 10.25059 us (at most 20) at slow_cold; 5 values from 10.251 to 10.251 | schematic | parix_blocks, bench search |
 | fb_ratio | 100.0001 (at least 99, at most 101) at slow; 5 values from 100 to 100 | extracted | parix_core, bench fb |
 | dac_full_scale | 13.1356 uA (at least 12, at most 14.2) at fast; 5 values from 13.092 to 13.136 | extracted | parix_core, bench dac |
-| amp_gbw | 99.19985 MHz (at least 60) at slow; 5 values from 99.2 to 174.34 | extracted | parix_core, bench amp |
+| amp_gbw | 99.19991 MHz (at least 60) at slow; 5 values from 99.2 to 174.34 | extracted | parix_core, bench amp |
 | corners | typical, slow, fast, slow_cold, fast_hot_low | not simulated | parix_core, see its configuration |
 
 The run's last lines:
 
 ```
+figures: parix_fb.area_um2=1889.3 parix_dac.area_um2=9968.4 parix_amp.area_um2=57414
 SIGNOFF PASS parix_core: 6 passed; not applicable: lef, rebuilt, goals
 == signoff/pending
 # Open items of the specification. Keys without a colon are the project's own:
 # parts not built yet and rows that gate nothing, printed by CI beside the verdict.
 differential_pair        not built yet: the specification's differential cross-coupled detector pair follows once every analog cell is drawn
 pixel_column             not built yet: the specification's multi-pixel column follows the differential pair
-offset_trimmed_stretch   the stretch row (0.25 mV, gates nothing) is missed at typical by one of 40 mismatch runs, 0.2555 mV with seed 2 from +4 mV; the offset record's worst over all five corners is 0.256 mV
 parix:spec:front_spread               the pixel spread row (3%) is missed: 5.97% over the 20 fixed seeds at typical (benches/front.sp, was 13.4%) after three recorded levers and the 2/0.26 um detector; the bipolar core and the detector's own threshold are left (Pixel spread record)
-parix:goals:resp_flat_low_margin      the 1 dB flatness goal (0.8913) is missed: 0.8817 at fast, 125 C on the channel bench with the 2/0.26 um detector (was 0.8537) after four recorded attempts; the replica's process term is left (Flatness margin)
-CI wall time: 882 s
-WALL 882.48 USER 6757.58 SYS 53.52
+parix:goals:resp_flat_low_margin      the 1 dB flatness goal (0.8913) is missed: 0.8828 at fast, 125 C (was 0.8537) after four recorded attempts with the 2/0.26 um detector; the replica's process term is left (Flatness margin)
+CI wall time: 2347 s
+WALL 2347.83 USER 17541.92 SYS 112.58
 rc 0
 ```
 
@@ -313,17 +312,29 @@ about half of the two copies in one 1.05 ms run that they replace.
 
 The machine's speed varies from run to run: a clean-clone run of fbdaf62
 took 18 min 8 s and 142 processor minutes, where another of 85a8000, the same
-design, took 14 min 27 s and 113. For the design of the table below, clean
-clones took 14 min 42 s and 114 minutes (c583dff), 17 min 33 s and 134
-(37a38a0) and 20 min 23 s and 152 (eca1e01), each reading the same 360
-figures, so the slowest is within 8 processor minutes of CI's 160.
+design, took 14 min 27 s and 113. The design before the cascode row's tie
+strip ran in 14 min 42 s and 114 minutes (c583dff), 17 min 33 s and 134
+(37a38a0) and 20 min 23 s and 152 (eca1e01). The run of the table below,
+deb4a14, took 39 min 8 s and 294 processor minutes, over both of CI's
+limits, and one of 0dbdc99 (which failed on the trim stall of Design
+failures) on the same machine the same day took 27 min 19 s and 209. On
+that machine the benches that the layout does not reach ran 1.6 to 2.2
+times slower as well: the search logic's bench took 133 s (106 s in the
+0dbdc99 run) against 60 s in the c583dff run, and the flow 154 s (120 s)
+against 75 s. The trim bench costs more on this design: the sweeps of its
+slow_cold run fall back to gmin stepping, source stepping and transient
+operating points, as they did before the tie strip, and that run took
+5 min 17 s (it ends `signoff sim signoff/parix.toml trim -j 5`) against
+2 min 44 s for the commit before the tie strip (`--corner slow_cold`), each
+timed once on the same machine the same day. No run of this design has been
+timed on the machine of the earlier runs.
 
 <!-- times: begin -->
 <!-- Written by scripts/ci_times.tcl from the run below; do not edit by hand. -->
 
-The clean-clone CI run of commit c583dff took 14 min 42 s of wall time and
-114 processor minutes on 8 cores, against 25 minutes and 160; the three
-configurations took 113 of those minutes and the build and tests the rest.
+The clean-clone CI run of commit deb4a14 took 39 min 8 s of wall time and
+294 processor minutes on 8 cores, against 25 minutes and 160; the three
+configurations took 293 of those minutes and the build and tests the rest.
 For each bench of the channel configuration, its runs (with the reruns of the
 planted faults), the median and the sum of their times; for the two other
 configurations, their processor time as a whole. Budgets are processor minutes
@@ -331,24 +342,24 @@ configurations, their processor time as a whole. Budgets are processor minutes
 
 | Bench | Runs | Median a run | Sum | Budget |
 |---|---|---|---|---|
-| cal | 62 (10 for faults) | 26 s | 27.7 min | 40 min |
-| channel | 8 | 194 s | 25.8 min | 30 min |
-| drift | 5 | 12 s | 0.9 min | 2 min |
-| flow | 1 | 75 s | 1.2 min | 2 min |
-| front | 20 | 25 s | 8.5 min | 10 min |
-| headroom | 5 | 6 s | 0.9 min | 2 min |
-| loop | 5 | 28 s | 2.9 min | 5 min |
-| model | 6 (1 for faults) | 176 s | 17.7 min | 20 min |
-| noise | 5 | 10 s | 0.8 min | 2 min |
-| power | 1 | 19 s | 0.3 min | 1 min |
-| sar | 2 (1 for faults) | 60 s | 2.0 min | 4 min |
-| startup | 5 | 17 s | 1.3 min | 2 min |
-| startup_slow | 5 | 60 s | 5.6 min | 7 min |
-| thz | 1 | 1 s | 0.0 min | 1 min |
-| trim | 5 | 23 s | 2.9 min | 4 min |
-| all of parix | | | 95.4 min processor, 14.5 min wall | |
-| all of parix_blocks | 120 | | 15.5 min processor, 14.3 min wall | 21 min |
-| all of parix_core | 15 | | 2.4 min processor, 12.2 min wall | 4 min |
+| cal | 62 (10 for faults) | 64 s | 66.4 min | 40 min |
+| channel | 8 | 375 s | 50.0 min | 30 min |
+| drift | 5 | 34 s | 2.8 min | 2 min |
+| flow | 1 | 154 s | 2.6 min | 2 min |
+| front | 20 | 72 s | 24.1 min | 10 min |
+| headroom | 5 | 14 s | 2.5 min | 2 min |
+| loop | 5 | 98 s | 9.3 min | 5 min |
+| model | 6 (1 for faults) | 500 s | 50.9 min | 20 min |
+| noise | 5 | 27 s | 2.2 min | 2 min |
+| power | 1 | 74 s | 1.2 min | 1 min |
+| sar | 2 (1 for faults) | 133 s | 4.4 min | 4 min |
+| startup | 5 | 41 s | 3.7 min | 2 min |
+| startup_slow | 5 | 186 s | 15.7 min | 7 min |
+| thz | 1 | 4 s | 0.1 min | 1 min |
+| trim | 5 | 80 s | 14.6 min | 4 min |
+| all of parix | | | 244.5 min processor, 38.4 min wall | |
+| all of parix_blocks | 120 | | 43.4 min processor, 37.2 min wall | 21 min |
+| all of parix_core | 15 | | 5.5 min processor, 29.5 min wall | 4 min |
 
 <!-- times: end -->
 
