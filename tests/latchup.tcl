@@ -22,8 +22,8 @@ proc markers {gds cell} {
 set failures 0
 
 # CELLS AS DRAWN
-# The cells that make layout draws: one a script of layout/, parix_core.tcl
-# being the driver
+# The cells that make layout draws, one for each layout/parix_*.tcl but the
+# driver, parix_core.tcl
 set cells {}
 foreach path [lsort [glob -directory layout parix_*.tcl]] {
     set cell [file rootname [file tail $path]]
