@@ -144,7 +144,7 @@ tests: reset-test
 .PHONY: latchup-test
 
 latchup-test: layout
-	tclsh tests/latchup.tcl
+	tclsh tests/latchup.tcl $(LAYOUT_CELLS)
 
 tests: latchup-test
 

@@ -1,9 +1,17 @@
 #!/usr/bin/env tclsh
 # Latch-up tie distances of the drawn cells, every part of each diffusion
 # judged (layout/latchup.drc), and the deck's known answer on a patched copy
+# that the Makefile's layout target builds
+#
+#   tclsh tests/latchup.tcl CELL ...   (make latchup-test names the drawn cells)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+if {![llength $argv]} {
+    puts stderr "usage: tclsh tests/latchup.tcl CELL ..."
+    exit 2
+}
+set cells $argv
 
 # The LU.a and LU.b marker counts of a cell; a run that prints either count
 # not at all fails
@@ -22,15 +30,6 @@ proc markers {gds cell} {
 set failures 0
 
 # CELLS AS DRAWN
-# The cells that make layout draws, one for each layout/parix_*.tcl but the
-# driver, parix_core.tcl
-set cells {}
-foreach path [lsort [glob -directory layout parix_*.tcl]] {
-    set cell [file rootname [file tail $path]]
-    if {$cell ne "parix_core"} {
-        lappend cells $cell
-    }
-}
 foreach cell $cells {
     set counts [markers [file join build layout $cell.gds] $cell]
     if {[dict get $counts LU.a] == 0 && [dict get $counts LU.b] == 0} {
@@ -46,13 +45,11 @@ foreach cell $cells {
 # so the deck must mark LU.b there and nothing under LU.a.
 set folder [file join $root build tests latchup]
 file delete -force $folder
-file mkdir $folder/build/layout/magic
+file mkdir $folder
 file copy layout $folder/layout
 exec patch -p1 -d $folder --batch -i [file join $root tests latchup cascode_tie_missing.patch] 2>@1
-set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-cd $folder
-exec magic -dnull -noconsole -rcfile $magicrc layout/parix_core.tcl < /dev/null > build/layout/magic.log 2>@1
-set counts [markers [file join $folder build layout magic parix_amp.gds] parix_amp]
+exec make --no-print-directory -f [file join $root Makefile] -C $folder layout 2>@1
+set counts [markers [file join $folder build layout parix_amp.gds] parix_amp]
 if {[dict get $counts LU.b] > 0 && [dict get $counts LU.a] == 0} {
     puts "pass cascode_tie_missing.patch: [dict get $counts LU.b] LU.b markers, none under LU.a"
 } else {
