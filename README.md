@@ -326,8 +326,13 @@ slow_cold run fall back to gmin stepping, source stepping and transient
 operating points, as they did before the tie strip, and that run took
 5 min 17 s (it ends `signoff sim signoff/parix.toml trim -j 5`) against
 2 min 44 s for the commit before the tie strip (`--corner slow_cold`), each
-timed once on the same machine the same day. No run of this design has been
-timed on the machine of the earlier runs.
+timed once on the same machine the same day. The last clean clone, of
+5630dba (main after the latch-up test took its cells and its copy's build
+from the Makefile), took 22 min 48 s and 175 processor minutes on the same
+machine, with the same verdicts and figures: within the 25 minutes but over
+the 160 processor minutes, so no bench may be added before CI's time is
+paid back. No run of this design has been timed on the machine of the
+earlier runs.
 
 <!-- times: begin -->
 <!-- Written by scripts/ci_times.tcl from the run below; do not edit by hand. -->

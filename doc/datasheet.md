@@ -336,7 +336,9 @@ from the two replica records (the spread plot above).
 ## Open items
 
 Every locked row is met at the five corners. signoff/pending holds the
-project's own rows that are still missed:
+project's own rows that are still missed. The figures below are from the
+clean-clone CI run of deb4a14 that the results table names, on the drawn
+core's extraction with the other cells on their schematics:
 
 - front_spread, the front end's spread over the 20 fixed seeds, reads 5.97%
   against 3% (Pixel spread record).
@@ -346,8 +348,8 @@ project's own rows that are still missed:
 - The differential cross-coupled detector pair and the multi-pixel column,
   the specification's later parts, are not built yet.
 
-The stretch row offset_trimmed_stretch is met in CI (0.227 mV over the 40
-mismatch runs at typical), but the offset record over every corner ran on
+The stretch row offset_trimmed_stretch is met in that run (0.227 mV over
+the 40 mismatch runs at typical), but the offset record over every corner ran on
 the earlier design (commit ba2430a) and has not been rerun. parix_det,
 parix_gbias, parix_bias, parix_refs and parix_cmp are not drawn, so every
 channel figure is on those schematics with estimated wire loads. About a
